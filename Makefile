@@ -1,0 +1,40 @@
+CONFIG := signoff/giamix.toml
+CORNER ?= tt
+PYTHON ?= python3
+
+.PHONY: all build impedance test signoff bench dev clean
+
+all: build
+
+# BUILD
+build: build/sim/selftest_cosim.vvp build/python.stamp
+
+build/python.stamp: pyproject.toml
+	mkdir -p build
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
+	touch $@
+
+build/sim/selftest_cosim.vvp: benches/selftest_cosim.sv rtl/sequencer.sv
+	mkdir -p build/sim
+	iverilog -g2012 -o $@ $^
+
+# MAIN JOB
+impedance: build
+	signoff sim $(CONFIG) impedance --corner $(CORNER)
+
+# TESTS
+test: build
+	$(PYTHON) -m pytest -q tests
+
+# SIGN-OFF
+signoff: build
+	signoff run $(CONFIG)
+
+bench: build
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+dev:
+	signoff sim benches/dev.toml $(BENCH) --corner $(CORNER)
+
+clean:
+	rm -rf build

@@ -1,0 +1,43 @@
+Giamix impedance measurement: DC and square waves at f_L and f_H on a 22 kOhm sample
+.include circuits/giamix.spice
+.include benches/common/supplies.spice
+.include benches/common/excitation.spice
+
+* PLAN
+* f_L and f_HD sit on bins 6 and 4 of the 2048-clock record, and every planner product to
+* the 21st harmonic is at least two bins from DC, f_L and f_HD. The post step checks this again.
+.param f_low=30000 f_high=240000 f_down=20000
+.param excitation=0.01 lead_in=256 record=2048 dc_offset=0.044
+
+* CHIP
+xchip we vcm vrefp vrefn clk lo pd test_en test_pol dout
++ vdd_tia vdd_int1 vdd_int2 vdd_cmp vdd_dig 0 giamix
+cdout dout 0 0.5p
+
+* EXCITATION
+* CE is VCM plus the DC offset plus two +-10 mV squares with 20 ns edges, in series.
+vce_dc ce_src ce_low {0.9+dc_offset}
+vce_low ce_low ce_high pulse({-excitation} {excitation} 0 20n 20n {0.5/f_low-20n} {1/f_low})
+vce_high ce_high 0 pulse({-excitation} {excitation} 0 20n 20n {0.5/f_high-20n} {1/f_high})
+vlo lo_src 0 pulse(0 {vdd} 0 2n 2n {0.5/(f_high+f_down)-2n} {1/(f_high+f_down)})
+rlo lo_src lo 50
+vpd pd 0 0
+vtest test_en 0 0
+vpol test_pol 0 0
+
+* Device bypass skips the evaluation of devices whose terminals did not move, which cuts the
+* run time of this long record by a quarter. Currents are not read here, only dout.
+.option bypass=1
+
+.control
+set num_threads=1
+save dout
+* dout is read once a clock, mid-period. The lead-in also covers the recovery of the integrators
+* from the operating point, where they sit at the rails.
+let period = 1/10.24e6
+let t_stop = (256 + 2048) * period
+tran $&period $&t_stop
+linearize dout
+wrdata dout.txt dout
+.endc
+.end

@@ -1,0 +1,121 @@
+* Integrator differential and common-mode loop gain by Tian's probe
+.include circuits/int_opamp.spice
+.include circuits/int1_network.spice
+.include circuits/int2_network.spice
+
+* SUPPLIES AND REFERENCES
+vdd vdd 0 {vdd}
+vpd pd 0 0
+vcm vcm 0 0.9
+vcmref1 vcm1 0 dc 0.9 ac 0
+vcmref2 vcm2 0 dc 0.9 ac 0
+ib1 ib1 0 10u
+ib2 ib2 0 10u
+
+* SOURCES AT THEIR DC LEVELS
+vvt vt_src 0 0.9
+rvt vt_src vt 20
+rvcm vcm vcm_in 20
+vmix mix_src 0 0.9
+rmixp mix_src mixp 300
+rmixn mix_src mixn 300
+vrefp refp 0 1.3
+vrefn refn 0 0.5
+rdac1p refp dac1p 50
+rdac1n refn dac1n 50
+rdac2p refp dac2p 50
+rdac2n refn dac2n 50
+
+* FIRST INTEGRATOR
+xnet1 vt vcm_in mixp mixn dac1p dac1n vg1p vg1n x1p x1n 0 int1_network
+xint1 vdd 0 pd ib1 vg1p vg1n a1p a1n vcm1 int_opamp
+vprobe1p a1p x1p dc 0 ac 0
+vprobe1n a1n x1n dc 0 ac 0
+iprobe1p 0 a1p dc 0 ac 0
+iprobe1n 0 a1n dc 0 ac 0
+
+* SECOND INTEGRATOR
+xnet2 x1p x1n dac2p dac2n vg2p vg2n x2p x2n 0 int2_network
+xint2 vdd 0 pd ib2 vg2p vg2n a2p a2n vcm2 int_opamp
+vprobe2p a2p x2p dc 0 ac 0
+vprobe2n a2n x2n dc 0 ac 0
+iprobe2p 0 a2p dc 0 ac 0
+iprobe2n 0 a2n dc 0 ac 0
+cpre2p x2p 0 50f
+cpre2n x2n 0 50f
+cwire2p x2p 0 30f
+cwire2n x2n 0 30f
+
+* DC CLOSURE
+* An integrator has no DC feedback, so huge inductors across the capacitors set the operating
+* point. They resonate with C1 near 0.03 Hz and are open at every frequency read here. They also
+* tie the input common mode to the output, which allows a second operating point with every
+* output near 0 V, so the outputs are preset to 0.9 V.
+.nodeset v(x1p)=0.9 v(x1n)=0.9 v(x2p)=0.9 v(x2n)=0.9
+lhold1p vg1p x1n 1e12
+lhold1n vg1n x1p 1e12
+lhold2p vg2p x2n 1e12
+lhold2n vg2n x2p 1e12
+
+.control
+set num_threads=1
+save vg1p vg1n a1p a1n vg2p vg2n a2p a2n i(vprobe1p) i(vprobe2p)
+op
+print vg1p vg1n a1p a1n vg2p vg2n a2p a2n
+
+* DIFFERENTIAL LOOPS
+* The probes of a loop are driven in antiphase. The circuit is symmetric, so the p-side quantities
+* form the half-circuit of Tian's method.
+foreach loop 1 2
+  alter @vprobe{$loop}p[acmag] = 1
+  alter @vprobe{$loop}n[acmag] = 1
+  alter @vprobe{$loop}n[acphase] = 180
+  ac dec 40 1 1e10
+  set voltage_run = $curplot
+  alter @vprobe{$loop}p[acmag] = 0
+  alter @vprobe{$loop}n[acmag] = 0
+  alter @iprobe{$loop}p[acmag] = 1
+  alter @iprobe{$loop}n[acmag] = 1
+  alter @iprobe{$loop}n[acphase] = 180
+  ac dec 40 1 1e10
+  alter @iprobe{$loop}p[acmag] = 0
+  alter @iprobe{$loop}n[acmag] = 0
+  let vx1 = {$voltage_run}.v(a{$loop}p)
+  let ix1 = {$voltage_run}.i(vprobe{$loop}p)
+  let vx2 = v(a{$loop}p)
+  let ix2 = i(vprobe{$loop}p)
+  let loop_gain = -1/(1-1/(2*(ix1*vx2-vx1*ix2)+vx1+ix2))
+  let loop_db = db(loop_gain)
+  let loop_phase = 180/pi*cph(loop_gain)
+  meas ac ugf when loop_db=0 fall=last
+  meas ac phase_at_ugf find loop_phase at=ugf
+  let margin = 180 + phase_at_ugf
+  let margin = margin - 360*floor((margin+180)/360)
+  let amp_db = db(({$voltage_run}.v(a{$loop}p) - {$voltage_run}.v(a{$loop}n))/({$voltage_run}.v(vg{$loop}p) - {$voltage_run}.v(vg{$loop}n)))
+  meas ac gain_low find amp_db at=100
+  echo "int{$loop}_ugf_hz = $&ugf"
+  echo "int{$loop}_gain_db = $&gain_low"
+  echo "int{$loop}_pm_deg = $&margin"
+end
+
+* COMMON-MODE LOOPS
+* The CMFB loop closes inside the op-amp, so it is taken from the closed-loop response to its own
+* reference. With a unity sense divider H = T/(1+T), which gives T = H/(1-H).
+foreach loop 1 2
+  alter @vcmref{$loop}[acmag] = 1
+  ac dec 40 1 1e10
+  alter @vcmref{$loop}[acmag] = 0
+  let closed = (v(a{$loop}p) + v(a{$loop}n))/2
+  let cm_gain = closed/(1 - closed)
+  let cm_db = db(cm_gain)
+  let cm_phase = 180/pi*cph(cm_gain)
+  meas ac cm_ugf when cm_db=0 fall=last
+  meas ac cm_phase_at_ugf find cm_phase at=cm_ugf
+  meas ac cm_low find cm_db at=10
+  let cm_margin = 180 + cm_phase_at_ugf
+  let cm_margin = cm_margin - 360*floor((cm_margin+180)/360)
+  echo "int{$loop}_cm_loop_db = $&cm_low"
+  echo "int{$loop}_cm_pm_deg = $&cm_margin"
+end
+.endc
+.end

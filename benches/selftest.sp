@@ -1,0 +1,70 @@
+Giamix self-test with the sequencer RTL in d_cosim, lo held high, then low, then running
+.include circuits/giamix.spice
+.include benches/common/supplies.spice
+.include benches/common/pin_driver.spice
+
+* CHIP
+* No electrode: WE sees only the TIA and the test switch.
+xchip we vcm vrefp vrefn clk lo pd test_en test_pol dout
++ vdd_tia vdd_int1 vdd_int2 vdd_cmp vdd_dig 0 giamix
+cdout dout 0 0.5p
+
+* CONTROL
+* pd falls at 1 us and rst_n follows it. start rises one clock later, inside WAKE, and is held
+* past the end of WAKE. The second and third runs start on short pulses.
+.param tclk={1/10.24e6}
+.param trel=1u
+vpd pd_src 0 pwl(0 {vdd} {trel} {vdd} {trel+2n} 0)
+rpd pd_src pd 50
+vrst rst_n 0 pwl(0 0 {trel} 0 {trel+2n} {vdd})
+vstart start 0 pwl(0 0 {trel+tclk} 0 {trel+tclk+2n} {vdd} 15u {vdd} 15.002u 0
++ 44u 0 44.002u {vdd} 44.5u {vdd} 44.502u 0 74u 0 74.002u {vdd} 74.5u {vdd} 74.502u 0)
+
+* LO
+* High for the first run, low for the second, then running at 260 kHz for the third.
+.param tlo={1/260e3}
+vlo lo_src 0 pwl(0 {vdd} 43u {vdd} 43.002u 0 73u 0 73.002u {vdd} {73u+tlo/2} {vdd} {73.002u+tlo/2} 0
++ {73u+tlo} 0 {73.002u+tlo} {vdd} r=73u)
+rlo lo_src lo 50
+vlohigh lo_high 0 pwl(0 {vdd} 43u {vdd} 43.002u 0)
+
+* SEQUENCER
+aadc [clk rst_n start dout lo_high] [d_clk d_rst d_start d_bit d_lohigh] to_digital
+.model to_digital adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
+aseq [d_clk d_rst d_start d_bit d_lohigh] [d_ten d_tpol d_busy d_done d_pass d8 d7 d6 d5 d4 d3 d2 d1 d0] sequencer
+.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/sim/selftest_cosim.vvp"]
+adac [d_ten d_tpol d_done d8 d7 d6 d5 d4 d3 d2 d1 d0] [seq_en seq_pol done a8 a7 a6 a5 a4 a3 a2 a1 a0] to_analog
+.model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=0.3n t_fall=0.3n
+xen seq_en test_en vdd_dig 0 pin_driver
+xpol seq_pol test_pol vdd_dig 0 pin_driver
+
+* COUNT READOUT
+bcount count 0 v=(v(a0)+2*v(a1)+4*v(a2)+8*v(a3)+16*v(a4)+32*v(a5)+64*v(a6)+128*v(a7)-256*v(a8))/{vdd}
+
+* Device bypass skips the evaluation of devices whose terminals did not move, which cuts the
+* run time of this long record by a quarter. Currents are not read here, only dout.
+.option bypass=1
+
+.control
+set num_threads=1
+save done count
+tran 5n 104u
+
+* Predictions from the drawn resistors: 49.92 with lo high, 33.28 with lo low, 41.6 running
+meas tran done_high when v(done)=0.9 rise=1
+meas tran done_low when v(done)=0.9 rise=2
+meas tran done_running when v(done)=0.9 rise=3
+let read_high = done_high + 200n
+meas tran count_high find v(count) at=$&read_high
+let read_low = done_low + 200n
+meas tran count_low find v(count) at=$&read_low
+let read_running = done_running + 200n
+meas tran count_running find v(count) at=$&read_running
+let error_high = count_high - 49.92
+let error_low = count_low - 33.28
+let error_running = count_running - 41.6
+echo "count_error = $&error_high"
+echo "count_error = $&error_low"
+echo "count_running_error = $&error_running"
+.endc
+.end

@@ -1,0 +1,93 @@
+"""Impedance from the modulator bitstream of the impedance testbench."""
+
+import math
+import os
+import re
+import sys
+
+import numpy as np
+
+from giamix import design, lockin, planner
+
+PLAN_KEYS = ("f_low", "f_high", "f_down", "excitation", "sample", "lead_in", "record")
+
+
+def read_plan(deck_path):
+    """The bench's frequency plan from its .param lines."""
+    values = {}
+    with open(deck_path) as handle:
+        for line in handle:
+            if line.lower().startswith(".param"):
+                for name, value in re.findall(r"(\w+)\s*=\s*([-+0-9.eE]+)(?=\s|$)", line):
+                    values[name.lower()] = float(value)
+    missing = [key for key in PLAN_KEYS if key not in values]
+    if missing:
+        raise ValueError(f"{deck_path}: no .param for {', '.join(missing)}")
+    return values
+
+
+def read_dout(path, threshold):
+    """Bits from ngspice wrdata output: one row a clock, time and dout voltage."""
+    if not os.path.exists(path):
+        raise FileNotFoundError(f"{path}: no bitstream written")
+    rows = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            fields = line.split()
+            if not fields:
+                continue
+            try:
+                rows.append([float(field) for field in fields])
+            except ValueError:
+                raise ValueError(f"{path}:{number}: not a number row: {line.strip()!r}") from None
+            if len(fields) != 2:
+                raise ValueError(f"{path}:{number}: {len(fields)} columns, 2 expected")
+    if len(rows) < 2:
+        raise ValueError(f"{path}: no bitstream rows")
+    data = np.array(rows)
+    steps = np.diff(data[:, 0])
+    if np.any(steps <= 0) or np.ptp(steps) > 1e-3 * np.mean(steps):
+        raise ValueError(f"{path}: rows are not one a clock")
+    return (data[:, 1] > threshold).astype(np.int8)
+
+
+def measure(bits, plan, clock_hz=design.CLOCK_HZ):
+    """DC current and impedances at f_L and f_H, with the nominal gains."""
+    lead_in, record = int(plan["lead_in"]), int(plan["record"])
+    f_low, f_high, f_down = plan["f_low"], plan["f_high"], plan["f_down"]
+    tones = lockin.measure(bits, clock_hz, lead_in, record, [0.0, f_low, f_down])
+    fundamental = 4 / math.pi * plan["excitation"]
+    current_low = abs(tones[f_low]) / design.direct_gain(f_low)
+    current_high = abs(tones[f_down]) / design.mixer_gain(f_high)
+    return {
+        "dc_ua": tones[0.0].real / design.direct_gain(0.0) * 1e6,
+        "zl_ohm": fundamental / current_low,
+        "zh_ohm": fundamental / current_high,
+    }
+
+
+def main(run_dir):
+    plan = read_plan(os.path.join(run_dir, "run.sp"))
+    bench = planner.Plan(plan["f_low"], plan["f_high"], plan["f_down"])
+    bin_hz = design.CLOCK_HZ / plan["record"]
+    clashes = planner.conflicts(bench) + planner.conflicts(bench, guard_hz=2 * bin_hz)
+    if clashes:
+        raise ValueError(f"the bench plan is refused: {clashes[0]}")
+    for name in ("f_low", "f_down"):
+        if abs(plan[name] / bin_hz - round(plan[name] / bin_hz)) > 1e-9:
+            raise ValueError(f"{name} = {plan[name]} Hz is not on a bin of {bin_hz} Hz")
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    bits = read_dout(os.path.join(run_dir, "dout.txt"), vdd / 2)
+    result = measure(bits, plan)
+    result["zh_error_pct"] = (result["zh_ohm"] / plan["sample"] - 1) * 100
+    result["ratio_error_pct"] = (result["zh_ohm"] / result["zl_ohm"] - 1) * 100
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1] if len(sys.argv) > 1 else os.environ["SIGNOFF_DIR"])
+    except (OSError, ValueError, KeyError) as error:
+        print(f"impedance: {error}", file=sys.stderr)
+        sys.exit(1)

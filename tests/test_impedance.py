@@ -1,0 +1,69 @@
+import math
+
+import numpy as np
+import pytest
+
+from giamix import design, impedance
+from modulator import bitstream
+
+PLAN = {"f_low": 30e3, "f_high": 240e3, "f_down": 20e3, "excitation": 0.01,
+        "sample": 22e3, "lead_in": 256, "record": 2048}
+DC_CURRENT = 2e-6
+
+
+def bits_for(z_low, z_high, dc=DC_CURRENT):
+    """Bitstream of the nominal chain for a sample of z_low at f_L and z_high at f_H."""
+    count = PLAN["lead_in"] + PLAN["record"]
+    time = (np.arange(count) - PLAN["lead_in"]) / design.CLOCK_HZ
+    fundamental = 4 / math.pi * PLAN["excitation"]
+    signal = (dc * design.direct_gain(0.0)
+              + fundamental / z_low * design.direct_gain(PLAN["f_low"]) * np.cos(2 * np.pi * PLAN["f_low"] * time)
+              + fundamental / z_high * design.mixer_gain(PLAN["f_high"]) * np.sin(2 * np.pi * PLAN["f_down"] * time))
+    return bitstream(signal)
+
+
+def test_known_sample_is_measured():
+    result = impedance.measure(bits_for(22e3, 22e3), PLAN)
+    assert result["zl_ohm"] == pytest.approx(22e3, rel=5e-3)
+    assert result["zh_ohm"] == pytest.approx(22e3, rel=5e-3)
+    assert result["dc_ua"] == pytest.approx(2.0, rel=5e-3)
+
+
+@pytest.mark.parametrize("low, high", [(22e3, 44e3), (44e3, 22e3)])
+def test_unequal_impedances_in_both_orders(low, high):
+    result = impedance.measure(bits_for(low, high, dc=-DC_CURRENT), PLAN)
+    assert result["zl_ohm"] == pytest.approx(low, rel=5e-3)
+    assert result["zh_ohm"] == pytest.approx(high, rel=5e-3)
+    assert result["dc_ua"] == pytest.approx(-2.0, rel=5e-3)
+
+
+def write_dout(path, bits, vdd=1.8):
+    period = 1 / design.CLOCK_HZ
+    path.write_text("".join(f" {index * period:.9e}  {bit * vdd:.6e}\n" for index, bit in enumerate(bits)))
+
+
+def test_dout_file_round_trip(tmp_path):
+    bits = bits_for(22e3, 22e3)
+    write_dout(tmp_path / "dout.txt", bits)
+    assert np.array_equal(impedance.read_dout(tmp_path / "dout.txt", 0.9), bits)
+
+
+def test_missing_dout_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        impedance.read_dout(tmp_path / "dout.txt", 0.9)
+
+
+@pytest.mark.parametrize("case", ["garbled_dout.txt", "uneven_dout.txt", "three_column_dout.txt", "empty.txt"])
+def test_garbled_dout_fails(case, cases):
+    with pytest.raises(ValueError):
+        impedance.read_dout(cases / case, 0.9)
+
+
+def test_plan_is_read_from_the_deck(cases):
+    plan = impedance.read_plan(cases / "plan_deck.sp")
+    assert plan["f_low"] == 30000 and plan["record"] == 2048
+
+
+def test_deck_without_plan_fails(cases):
+    with pytest.raises(ValueError):
+        impedance.read_plan(cases / "garbled_dout.txt")
