@@ -41,7 +41,11 @@ First review
      - vdd_cmp feeds only the preamp and the StrongARM latch. The final value
        is the mean of the last 32 periods.
      - wake bench, rows wake_latch and wake_latch_spread (the charge of the 32
-       late periods within 0.3 %).
+       late periods within 0.3 %). The spread reads 0.46 % at tt and 1.28 % at
+       ff_hot and is listed as a miss. With the comparator alone, a 0.3 V peak-to-peak differential
+       sine at its input moved the charge per period by 3.3 %, so the charge
+       still follows the input, though no longer the decision. Its cause
+       inside the comparator is not found yet.
    * - A rectangular demodulation of 2048 clocks leaks shaped quantization
        noise into the f_HD bin (10 % rms error).
      - high
