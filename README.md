@@ -55,7 +55,7 @@ The full record of a CI run is `build/signoff/giamix/report.json`.
 | function_typical | within 2 % | 0.98 % (22216 ohm) | tt | impedance |
 | function | within 2 % | 0.58 / -0.10 / 0.73 % | tt / ss_cold / ff_hot | impedance |
 
-The helpers' block benches also ran at ss_cold and ff_hot: the TIA loop keeps at least 74.6 deg
+The block benches (tia_loop, int_loop) also ran at ss_cold and ff_hot in signoff sim: the TIA loop keeps at least 74.6 deg
 and the integrators at least 89.8 deg (differential) and 63.2 deg (common mode) there. The rows
 of the model, the mismatch self-test and the sequencer flow are not built yet. They stand in
 `signoff/pending` with every other open item.
