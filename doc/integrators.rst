@@ -73,7 +73,8 @@ Results
 ``int_loop`` runs both integrators with their networks, DAC nodes at 1.3 V and 0.5 V through
 50 Ohm, vt and the mixer at 0.9 V, and 80 fF of comparator and wire load on the second. Inductors
 of 1 TH across the capacitors close the integrators at DC. The common-mode loop closes inside
-the op-amp, so its gain is taken from the response to vcm as T = H/(1 - H).
+the op-amp, so its gain is taken from the response to vcm as T = H/(1 - H). The figures below
+come from ``signoff sim`` of ``int_loop`` on the schematic at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -99,7 +100,7 @@ the op-amp, so its gain is taken from the response to vcm as T = H/(1 - H).
      - 33 / 34
      - 30 / 32
 
-``dev_integrator_step`` wakes the first integrator from power-down and then toggles its DAC every
+``dev_integrator_step`` (schematic, tt) wakes the first integrator from power-down and then toggles its DAC every
 clock period. One op-amp draws 451 uA at tt. The virtual ground jumps by 70 mV at a DAC edge and
 holds the same 9.7 mV ramp value at half and at the end of the period, so it settles well within
 a clock period and never slews. The output ramp is 2.7 % slower than ideal because of that

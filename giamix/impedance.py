@@ -76,7 +76,7 @@ def main(run_dir):
     for name in ("f_low", "f_down"):
         if abs(plan[name] / bin_hz - round(plan[name] / bin_hz)) > 1e-9:
             raise ValueError(f"{name} = {plan[name]} Hz is not on a bin of {bin_hz} Hz")
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    vdd = float(os.environ["SIGNOFF_VDD"])
     bits = read_dout(os.path.join(run_dir, "dout.txt"), vdd / 2)
     result = measure(bits, plan)
     result["zh_error_pct"] = (result["zh_ohm"] / plan["sample"] - 1) * 100

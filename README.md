@@ -32,32 +32,30 @@ steps are Python in `giamix/`.
 ## Results
 
 Every figure below is from the schematic (transistors, junction areas, estimated wire loads at the
-top level) in `signoff sim signoff/giamix.toml BENCH --corner CORNER`, run while the first cut was
-built. No layout or model exists yet, so no figure comes from an extracted netlist or the model.
-The full record of a CI run is `build/signoff/giamix/report.json`.
+top level) in a whole `signoff run signoff/giamix.toml` on a clean clone, the run that CI makes.
+No layout or model exists yet, so no figure comes from an extracted netlist or the model. The run
+leaves its record in `build/signoff/giamix/report.json`.
 
-| row | limit | figure | corner | bench |
+| row | limit | figure | worst corner | bench |
 | --- | --- | --- | --- | --- |
 | active_current | at most 3.0 mA | 1.40 mA | tt | active |
-| powerdown_current | at most 2 uA | 0.196 uA | ff_hot | powerdown |
+| powerdown_current | at most 2 uA | 0.19 uA | ff_hot | powerdown |
 | powerdown_electrode_current (own) | at most 100 nA | 22 nA | ff_hot | powerdown |
-| wake_tia | within 1 % | -0.009 / -0.028 / -0.005 % | tt / ss_cold / ff_hot | wake |
-| wake_int1 | within 1 % | -0.039 / 0.007 / -0.063 % | tt / ss_cold / ff_hot | wake |
-| wake_int2 | within 1 % | -0.004 / -0.005 / -0.015 % | tt / ss_cold / ff_hot | wake |
-| wake_latch | within 1 % | 0.27 / 0.03 / 0.47 % | tt / ss_cold / ff_hot | wake |
-| wake_latch_spread (own) | at most 0.3 % | 0.46 / 0.52 / 1.28 %, missed | tt / ss_cold / ff_hot | wake |
-| tia_phase_margin, rs = 1k / 3.3k / 10k | at least 55 deg | 78.6 / 136.8 / 89.9 deg | tt | tia_loop |
-| int1 / int2 phase margin | at least 55 deg | 99.8 / 97.6 deg | tt | int_loop |
-| int1 / int2 common-mode phase margin | at least 45 deg | 70.7 / 68.5 deg | tt | int_loop |
-| bias_startup | within 1 % | 0.00 % | tt | startup |
-| selftest_count, lo high / lo low | within 5 counts | 50 / 33 counts, errors +0.08 / -0.28 | tt | selftest |
-| selftest_running_lo (own) | within 5 counts | 42 counts, error +0.4 | tt | selftest |
-| function_typical | within 2 % | 0.98 % (22216 ohm) | tt | impedance |
-| function | within 2 % | 0.58 / -0.10 / 0.73 % | tt / ss_cold / ff_hot | impedance |
+| wake_tia | within 1 % | -0.028 % | ss_cold | wake |
+| wake_int1 | within 1 % | -0.063 % | ff_hot | wake |
+| wake_int2 | within 1 % | -0.015 % | ff_hot | wake |
+| wake_latch | within 1 % | 0.47 % | ff_hot | wake |
+| wake_latch_spread (own) | at most 0.3 % | 1.28 %, missed (0.46 % at tt) | ff_hot | wake |
+| selftest_count, lo high and lo low | within 5 counts | -0.92 counts (six values from -0.92 to 0.72) | ss_cold | selftest |
+| selftest_running_lo (own) | within 5 counts | -1.6 counts | ff_hot | selftest |
+| tia_phase_margin, rs 1k to 10k | at least 55 deg | 74.6 deg | ss_cold, rs = 1k | tia_loop |
+| int1 / int2 phase margin | at least 55 deg | 92.6 / 89.8 deg | ff_hot | int_loop |
+| int1 / int2 common-mode phase margin | at least 45 deg | 66.4 / 63.2 deg | ff_hot | int_loop |
+| bias_startup | within 1 % | 0.00 % | every corner | startup |
+| function_typical | within 2 % | 0.98 % (22216 ohm) | tt only | impedance |
+| function | within 2 % | 0.73 % (-0.10 % at ss_cold, 0.58 % at tt) | ff_hot | impedance |
 
-The block benches (tia_loop, int_loop) also ran at ss_cold and ff_hot in signoff sim: the TIA loop keeps at least 74.6 deg
-and the integrators at least 89.8 deg (differential) and 63.2 deg (common mode) there. The rows
-of the model, the mismatch self-test and the sequencer flow are not built yet. They stand in
+The rows of the model, the mismatch self-test and the sequencer flow are not built yet. They stand in
 `signoff/pending` with every other open item.
 
 The impedance run at tt read a DC current of 2.007 uA (2.0 uA applied), |Z(f_L)| = 22087 ohm and
@@ -66,9 +64,9 @@ resistance of Rf (-9.2 % and +14.0 %), which is why the absolute row is judged a
 the ratio of the two impedances stays within 0.8 %.
 
 The impedance bench took 1509 s of CPU time at tt and 1544 s at ff_hot (ngspice, one thread, in
-`signoff sim` on this machine). That misses the budget of 15 minutes. Looser tolerances halved the
-time but flipped comparator decisions, so they were dropped; the open item is in
-`signoff/pending`.
+`signoff sim` on this machine). That misses the budget of 15 minutes, and the open item is in
+`signoff/pending`. Looser tolerances halved the time but flipped comparator decisions, so they
+were dropped. A whole `signoff run` took 31 minutes of wall time on 8 cores.
 
 ## Running it
 
