@@ -2,7 +2,7 @@ CONFIG := signoff/giamix.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all build impedance test signoff bench dev clean
+.PHONY: all build impedance test signoff bench dev plots clean
 
 all: build
 
@@ -35,6 +35,12 @@ bench: build
 
 dev:
 	signoff sim benches/dev.toml $(BENCH) --corner $(CORNER)
+
+# The spectrum is drawn from the impedance run at tt of the last whole signoff run.
+plots: build
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	PYTHONPATH=. $(PYTHON) tools/plot_spectrum.py build/signoff/giamix/spec/impedance/tt \
+		--label "impedance bench, tt, schematic, signoff run" --out doc/figures/impedance_spectrum.png
 
 clean:
 	rm -rf build

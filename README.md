@@ -63,6 +63,13 @@ The impedance run at tt read a DC current of 2.007 uA (2.0 uA applied), |Z(f_L)|
 resistance of Rf (-9.2 % and +14.0 %), which is why the absolute row is judged at tt only, while
 the ratio of the two impedances stays within 0.8 %.
 
+![Spectrum of the impedance bitstream](doc/figures/impedance_spectrum.png)
+
+The figure is the spectrum of the measured 2048-clock record of that run (Hann window, schematic,
+tt), drawn by `tools/plot_spectrum.py` with `make plots`, which generates the PNG. The f_L and
+f_HD tones stand at about -29 and -46 dBFS in the grey 40 kHz band, and the noise is shaped out of
+it. The lo tone and its products sit near 260 kHz.
+
 The impedance bench took 1509 s of CPU time at tt and 1544 s at ff_hot (ngspice, one thread, in
 `signoff sim` on this machine). That misses the budget of 15 minutes, and the open item is in
 `signoff/pending`. Looser tolerances halved the time but flipped comparator decisions, so they
