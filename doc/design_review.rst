@@ -41,8 +41,9 @@ First review
      - vdd_cmp feeds only the preamp and the StrongARM latch. The final value
        is the mean of the last 32 periods.
      - wake bench, rows wake_latch and wake_latch_spread (the charge of the 32
-       late periods within 0.3 %). The spread reads 0.46 % at tt and 1.28 % at
-       ff_hot and is listed as a miss. With the comparator alone, a 0.3 V peak-to-peak differential
+       late periods within 0.3 %). The wake bench on the schematic reads 0.46 % at
+       tt and 1.28 % at ff_hot, listed as a miss. In a plain ngspice run of the comparator schematic alone at
+       tt, not kept as a testbench, a 0.3 V peak-to-peak differential
        sine at its input moved the charge per period by 3.3 %, so the charge
        still follows the input, though no longer the decision. Its cause
        inside the comparator is not found yet.

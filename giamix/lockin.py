@@ -54,6 +54,11 @@ def sinc3_delay(decimation=DECIMATION):
     return SINC_ORDER * (decimation - 1) / 2.0
 
 
+def hann(count):
+    """Periodic Hann window, so bins two or more away from a tone see none of it."""
+    return 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(count) / count)
+
+
 def demodulate(samples, times, frequency, window=True):
     """Complex amplitude A*exp(j*phi) of A*cos(2*pi*f*t + phi) in samples.
 
@@ -64,7 +69,7 @@ def demodulate(samples, times, frequency, window=True):
     count = len(samples)
     if count < 4:
         raise ValueError("record too short to demodulate")
-    weights = 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(count) / count) if window else np.ones(count)
+    weights = hann(count) if window else np.ones(count)
     total = weights.sum()
     if frequency == 0:
         return complex(np.dot(weights, samples) / total)

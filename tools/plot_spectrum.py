@@ -27,7 +27,7 @@ def main():
     levels = lockin.to_levels(bits[lead_in:lead_in + record])
 
     # HANN SPECTRUM IN DBFS
-    window = 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(record) / record)
+    window = lockin.hann(record)
     spectrum = np.abs(np.fft.rfft(levels * window)) * 2 / window.sum()
     frequency = np.fft.rfftfreq(record, 1 / design.CLOCK_HZ)
     level_db = 20 * np.log10(np.maximum(spectrum, 1e-9))
@@ -39,7 +39,7 @@ def main():
         axes.text(value / 1e3, -106, name, rotation=90, va="bottom", ha="right", fontsize=8)
     axes.axvspan(frequency[1] / 1e3, 40, color="0.9", lw=0)
     axes.set_xlabel("frequency (kHz)")
-    axes.set_ylabel("dBFS, Hann, 2048 clocks")
+    axes.set_ylabel(f"dBFS, Hann, {record} clocks")
     axes.set_ylim(-110, 10)
     axes.set_title(args.label, fontsize=8)
     figure.tight_layout()

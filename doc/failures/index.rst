@@ -2,7 +2,7 @@ Design failures
 ===============
 
 Each note gives one failure met while the first cut was built, with its cause and fix. Every
-figure in them comes from ngspice runs of the schematic, in the testbench that the note names. No
+figure in them comes from ngspice runs of the schematic, in the testbench or run that the note names. No
 layout existed yet.
 
 .. toctree::
