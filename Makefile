@@ -2,21 +2,26 @@ CONFIG := signoff/giamix.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all build impedance test signoff bench dev plots clean
+.PHONY: all build layout impedance test signoff bench dev plots clean
 
 all: build
 
 # BUILD
-build: build/sim/selftest_cosim.vvp build/python.stamp
+build: build/sim/selftest_cosim.vvp build/python.stamp layout
 
 build/python.stamp: pyproject.toml
 	mkdir -p build
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest gdstk
 	touch $@
 
 build/sim/selftest_cosim.vvp: benches/selftest_cosim.sv rtl/sequencer.sv
 	mkdir -p build/sim
 	iverilog -g2012 -o $@ $^
+
+# LAYOUT
+# The drawn core is rebuilt from its script every time; GDS is never committed.
+layout: build/python.stamp
+	$(PYTHON) layout/draw.py build/gds
 
 # MAIN JOB
 impedance: build

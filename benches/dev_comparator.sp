@@ -33,11 +33,11 @@ vin ins 0 pwl(0n 0.8995 160n 0.8995 162n 0.9005 257.6562n 0.9005 259.6562n 0.899
 rip ips inp 50
 rin ins inn 50
 
-xdut vdd_cmp vdd_dig vss pd ib clk inp inn q qb comparator
+xdut vdd_cmp vdd_dig vss pd ib clk inp inn q qd qbd comparator
 
 * LOADS
-cpad q 0 0.5p
-xdac vdd_dig vss pd q qb vrefp vrefn dac1p dac1n dac2p dac2n dac_driver
+cpad q 0 5p
+xdac vdd_dig vss pd qd qbd vrefp vrefn dac1p dac1n dac2p dac2n dac_driver
 r1p dac1p vg 13k
 r1n dac1n vg 13k
 r2p dac2p vg 20k
@@ -45,7 +45,7 @@ r2n dac2n vg 20k
 
 .control
 set num_threads=1
-save v(vdd_dig) v(clk) v(q) v(qb) v(dac1p) i(vcmp) i(vdig)
+save v(vdd_dig) v(clk) v(q) v(qbd) v(dac1p) i(vcmp) i(vdig)
 tran 0.05n 3u
 let half = v(vdd_dig)[0] / 2
 
@@ -106,7 +106,7 @@ meas tran idig avg i(vdig) from=200n to=1.8u
 meas tran icmp_pd avg i(vcmp) from=2.5u to=3u
 meas tran idig_pd avg i(vdig) from=2.5u to=3u
 meas tran q_pd find v(q) at=3u
-meas tran qb_pd find v(qb) at=3u
+meas tran qb_pd find v(qbd) at=3u
 let a = -icmp * 1e6
 let b = -idig * 1e6
 let c = abs(icmp_pd) * 1e6

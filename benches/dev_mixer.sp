@@ -9,28 +9,29 @@ vdd vdd 0 {vsup}
 vss vss 0 0
 
 * ON-RESISTANCE, BOTH PHASES
-* Each output sinks 8 uA, the largest signal current into Rmix, and vcm follows vt
-* so the vcm gates are measured over the same range.
+* Each output sinks 10 uA, more than the largest Rmix current, over the range of the far ends
+* of Rmix (0.76 to 1.04 V at ss_cold) with margin.
 vsig sig 0 0.9
 vtl sig vtl 0
 vcl sig vcl 0
 xlo vtl vcl lo_p lo_n vdd vss vss vdd vss vdd mixer
-ilp lo_p 0 8u
-iln lo_n 0 8u
+ilp lo_p 0 10u
+iln lo_n 0 10u
 vtb sig vtb 0
 vcb sig vcb 0
 xlob vtb vcb lob_p lob_n vss vdd vdd vss vss vdd mixer
-ibp lob_p 0 8u
-ibn lob_n 0 8u
+ibp lob_p 0 10u
+ibn lob_n 0 10u
 
 * POWER-DOWN LEAKAGE
+* Rmix from vt at 1.3 V and from vcm, the outputs at the virtual grounds
 vtpd tpd 0 1.3
-rtpd tpd vt_pd 50
+rtpd tpd vt_pd 50k
 vcpd cpd 0 0.9
-rcpd cpd vcm_pd 50
+rcpd cpd vcm_pd 50k
 vvg vg 0 0.9
-rmp mixp_pd vg 50k
-rmn mixn_pd vg 50k
+rmp mixp_pd vg 50
+rmn mixn_pd vg 50
 vbn bn 0 0
 vbp bp vdd 0
 xpd vt_pd vcm_pd mixp_pd mixn_pd bn bp bn bp bn bp mixer
@@ -38,11 +39,11 @@ xpd vt_pd vcm_pd mixp_pd mixn_pd bn bp bn bp bn bp mixer
 .control
 set num_threads=1
 save all
-dc vsig 0.5 1.3 0.01
-let r1 = (v(vtl) - v(lo_p)) / 8u
-let r2 = (v(vcl) - v(lo_n)) / 8u
-let r3 = (v(vtb) - v(lob_n)) / 8u
-let r4 = (v(vcb) - v(lob_p)) / 8u
+dc vsig 0.7 1.1 0.01
+let r1 = (v(vtl) - v(lo_p)) / 10u
+let r2 = (v(vcl) - v(lo_n)) / 10u
+let r3 = (v(vtb) - v(lob_n)) / 10u
+let r4 = (v(vcb) - v(lob_p)) / 10u
 let rmax1 = vecmax(r1)
 let rmax2 = vecmax(r2)
 let rmax3 = vecmax(r3)

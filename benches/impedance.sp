@@ -21,9 +21,12 @@ vce_low ce_low ce_high pulse({-excitation} {excitation} 0 20n 20n {0.5/f_low-20n
 vce_high ce_high 0 pulse({-excitation} {excitation} 0 20n 20n {0.5/f_high-20n} {1/f_high})
 vlo lo_src 0 pulse(0 {vdd} 0 2n 2n {0.5/(f_high+f_down)-2n} {1/(f_high+f_down)})
 rlo lo_src lo 50
-vpd pd 0 0
-vtest test_en 0 0
-vpol test_pol 0 0
+vpd pd_src 0 0
+rpd pd_src pd 50
+vtest test_src 0 0
+rtest test_src test_en 50
+vpol pol_src 0 0
+rpol pol_src test_pol 50
 
 * Device bypass skips the evaluation of devices whose terminals did not move, which cuts the
 * run time of this long record by a quarter. Currents are not read here, only dout.

@@ -1,33 +1,46 @@
-* Integrator differential and common-mode loop gain by Tian's probe
+* Integrator differential and common-mode loop gain by Tian's probe, in the chip's own surroundings
+.include circuits/bias.spice
+.include circuits/tia_opamp.spice
+.include circuits/tia_feedback.spice
+.include circuits/mixer.spice
+.include circuits/dac_driver.spice
+.include circuits/comparator.spice
 .include circuits/int_opamp.spice
 .include circuits/int1_network.spice
 .include circuits/int2_network.spice
 
 * SUPPLIES AND REFERENCES
+* The references come from the board through 10 ohm, as in the whole-chip testbenches.
 vdd vdd 0 {vdd}
 vpd pd 0 0
-vcm vcm 0 0.9
+vvcm vcm_src 0 0.9
+rvcm vcm_src vcm 10
+vvrefp vrefp_src 0 1.3
+rvrefp vrefp_src vrefp 10
+vvrefn vrefn_src 0 0.5
+rvrefn vrefn_src vrefn 10
 vcmref1 vcm1 0 dc 0.9 ac 0
 vcmref2 vcm2 0 dc 0.9 ac 0
-ib1 ib1 0 10u
-ib2 ib2 0 10u
 
-* SOURCES AT THEIR DC LEVELS
-vvt vt_src 0 0.9
-rvt vt_src vt 20
-rvcm vcm vcm_in 20
-vmix mix_src 0 0.9
-rmixp mix_src mixp 300
-rmixn mix_src mixn 300
-vrefp refp 0 1.3
-vrefn refn 0 0.5
-rdac1p refp dac1p 50
-rdac1n refn dac1n 50
-rdac2p refp dac2p 50
-rdac2n refn dac2n 50
+* BIAS BLOCK
+xbias vdd 0 pd ib_tia ib1 ib2 ib_cmp bias
+
+* TIA WITH ITS FEEDBACK, NO ELECTRODE
+xtia vdd 0 pd ib_tia vcm we vt tia_opamp
+xfeedback we vt tsta tstb 0 tia_feedback
+rtstb tstb vcm 1meg
+
+* MIXER HELD IN THE LO PHASE
+xmixer mixa mixb vg1p vg1n vdd 0 0 vdd 0 vdd mixer
+
+* DAC DRIVER HELD IN ONE STATE
+xdac vdd 0 pd vdd 0 vrefp vrefn dac1p dac1n dac2p dac2n dac_driver
+
+* COMPARATOR AS THE SECOND INTEGRATOR'S LOAD, CLOCK HELD LOW
+xcomparator vdd vdd 0 pd ib_cmp 0 x2n x2p dout qd qbd comparator
 
 * FIRST INTEGRATOR
-xnet1 vt vcm_in mixp mixn dac1p dac1n vg1p vg1n x1p x1n 0 int1_network
+xnet1 vt vcm mixa mixb dac1p dac1n vg1p vg1n x1p x1n 0 int1_network
 xint1 vdd 0 pd ib1 vg1p vg1n a1p a1n vcm1 int_opamp
 vprobe1p a1p x1p dc 0 ac 0
 vprobe1n a1n x1n dc 0 ac 0
@@ -41,10 +54,10 @@ vprobe2p a2p x2p dc 0 ac 0
 vprobe2n a2n x2n dc 0 ac 0
 iprobe2p 0 a2p dc 0 ac 0
 iprobe2n 0 a2n dc 0 ac 0
-cpre2p x2p 0 50f
-cpre2n x2n 0 50f
-cwire2p x2p 0 30f
-cwire2n x2n 0 30f
+cwire1p x1p 0 60f
+cwire1n x1n 0 60f
+cwire2p x2p 0 40f
+cwire2n x2n 0 40f
 
 * DC CLOSURE
 * An integrator has no DC feedback, so huge inductors across the capacitors set the operating

@@ -66,5 +66,10 @@ let error_running = count_running - 41.6
 echo "count_error = $&error_high"
 echo "count_error = $&error_low"
 echo "count_running_error = $&error_running"
+
+* The difference of the two runs catches a stuck-open gate on the vcm side, which moves each
+* run by only 2.7 counts but the difference by 5.2.
+let difference_error = (count_high - count_low) - (49.92 - 33.28)
+echo "count_difference_error = $&difference_error"
 .endc
 .end

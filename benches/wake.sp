@@ -12,36 +12,45 @@ cdout dout 0 0.5p
 .param trel=1u
 vpd pd_src 0 pwl(0 {vdd} {trel} {vdd} {trel+2n} 0)
 rpd pd_src pd 50
-vlo lo 0 {vdd}
-vtest test_en 0 {vdd}
-vpol test_pol 0 {vdd}
+vlo lo_src 0 {vdd}
+rlo lo_src lo 50
+vtest test_src 0 {vdd}
+rtest test_src test_en 50
+vpol pol_src 0 {vdd}
+rpol pol_src test_pol 50
 
 .control
 set num_threads=1
-save xchip.vt vm_int1#branch vm_int2#branch vm_cmp#branch
+save xchip.vt vcm vm_int1#branch vm_int2#branch vm_cmp#branch
 tran 2n 31u
 
-* Judged 10 us after release over one clock period; final values over the last 32 periods.
+* The TIA is judged on the test signal it carries (vt - vcm), not on its absolute level. Each
+* supply current is the mean of the 32 clock periods that end 10 us after release, against the
+* mean of the last 32 periods, because a single period of a clocked supply cannot resolve 1 %.
 let period = 1/10.24e6
-let t_check = 1u + 10u
-let t_check_end = t_check + period
+let t_check_end = 1u + 10u
+let t_check = t_check_end - 32 * period
 let t_final = 31u - 32 * period
 meas tran vt_check avg v(xchip.vt) from=$&t_check to=$&t_check_end
 meas tran vt_final avg v(xchip.vt) from=$&t_final to=31u
+meas tran vcm_check avg v(vcm) from=$&t_check to=$&t_check_end
+meas tran vcm_final avg v(vcm) from=$&t_final to=31u
 meas tran int1_check avg i(vm_int1) from=$&t_check to=$&t_check_end
 meas tran int1_final avg i(vm_int1) from=$&t_final to=31u
 meas tran int2_check avg i(vm_int2) from=$&t_check to=$&t_check_end
 meas tran int2_final avg i(vm_int2) from=$&t_final to=31u
 meas tran latch_check avg i(vm_cmp) from=$&t_check to=$&t_check_end
 meas tran latch_final avg i(vm_cmp) from=$&t_final to=31u
-let tia_error_pct = (vt_check / vt_final - 1) * 100
+let tia_error_pct = ((vt_check - vcm_check) / (vt_final - vcm_final) - 1) * 100
 let int1_error_pct = (int1_check / int1_final - 1) * 100
 let int2_error_pct = (int2_check / int2_final - 1) * 100
 let latch_error_pct = (latch_check / latch_final - 1) * 100
+let tia_signal_mv = (vt_final - vcm_final) * 1000
 echo "tia_error_pct = $&tia_error_pct"
 echo "int1_error_pct = $&int1_error_pct"
 echo "int2_error_pct = $&int2_error_pct"
 echo "latch_error_pct = $&latch_error_pct"
+echo "tia_signal_mv = $&tia_signal_mv"
 
 * Spread of the vdd_cmp charge over the 32 late periods
 let lowest = 1

@@ -12,10 +12,10 @@ xselftest vdd_dig vss pd test_en test_pol we tsta tstb vrefp vrefn vcm selftest_
 
 * CLOCKS AND MIXER
 xclocks vdd_dig vss pd clk lo clk_int lon lop lobn lobp clock_buffer
-xmixer vt vcm mixp mixn lon lop lobn lobp vss vdd_dig mixer
+xmixer mixa mixb vg1p vg1n lon lop lobn lobp vss vdd_dig mixer
 
 * FIRST INTEGRATOR
-xnet1 vt vcm mixp mixn dac1p dac1n vg1p vg1n x1p x1n vss int1_network
+xnet1 vt vcm mixa mixb dac1p dac1n vg1p vg1n x1p x1n vss int1_network
 xint1 vdd_int1 vss pd ib_int1 vg1p vg1n x1p x1n vcm int_opamp
 
 * SECOND INTEGRATOR
@@ -24,15 +24,15 @@ xint2 vdd_int2 vss pd ib_int2 vg2p vg2n x2p x2n vcm int_opamp
 
 * QUANTIZER AND DAC
 * The inputs are crossed so that dout is 1 for current into WE and the loop feedback is negative.
-xcomparator vdd_cmp vdd_dig vss pd ib_cmp clk_int x2n x2p dout qb comparator
-xdac vdd_dig vss pd dout qb vrefp vrefn dac1p dac1n dac2p dac2n dac_driver
+xcomparator vdd_cmp vdd_dig vss pd ib_cmp clk_int x2n x2p dout qd qbd comparator
+xdac vdd_dig vss pd qd qbd vrefp vrefn dac1p dac1n dac2p dac2n dac_driver
 
 * WIRE LOAD ESTIMATES
 cw_we we vss 150f
 cw_vt vt vss 120f
 cw_tst tsta vss 20f
-cw_mixp mixp vss 40f
-cw_mixn mixn vss 40f
+cw_mixa mixa vss 40f
+cw_mixb mixb vss 40f
 cw_vg1p vg1p vss 30f
 cw_vg1n vg1n vss 30f
 cw_x1p x1p vss 60f
@@ -50,6 +50,7 @@ cw_lon lon vss 30f
 cw_lop lop vss 30f
 cw_lobn lobn vss 30f
 cw_lobp lobp vss 30f
-cw_q dout vss 30f
-cw_qb qb vss 30f
+cw_dout dout vss 30f
+cw_qd qd vss 30f
+cw_qbd qbd vss 30f
 .ends giamix

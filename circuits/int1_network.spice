@@ -1,10 +1,10 @@
-.subckt int1_network vt vcm mixp mixn dacp dacn vgp vgn outp outn vss
+.subckt int1_network vt vcm mixa mixb dacp dacn vgp vgn outp outn vss
 
 * INPUT RESISTORS
 xr_inp vt vgp vss sky130_fd_pr__res_high_po w=2 l=60.27  $ Rin 10 kOhm, wide for matching with Rdac1
 xr_inn vcm vgn vss sky130_fd_pr__res_high_po w=2 l=60.27  $ matches xr_inp
-xr_mixp mixp vgp vss sky130_fd_pr__res_high_po w=1 l=152.52  $ Rmix 50 kOhm
-xr_mixn mixn vgn vss sky130_fd_pr__res_high_po w=1 l=152.52  $ matches xr_mixp
+xr_mixa vt mixa vss sky130_fd_pr__res_high_po w=1 l=152.52  $ Rmix 50 kOhm, the mixer commutates its far end
+xr_mixb vcm mixb vss sky130_fd_pr__res_high_po w=1 l=152.52  $ matches xr_mixa
 
 * DAC RESISTORS
 xr_dacp dacp vgp vss sky130_fd_pr__res_high_po w=2 l=78.73  $ Rdac1 13 kOhm sets full scale at 61.5 uA differential

@@ -2,6 +2,8 @@
 
 from dataclasses import dataclass
 
+import numpy as np
+
 HIGHEST_HARMONIC = 21
 SPEC_GUARD_HZ = 200.0
 
@@ -26,48 +28,57 @@ class Conflict:
 
 
 def odd_orders(highest=HIGHEST_HARMONIC):
-    return range(1, highest + 1, 2)
+    return np.arange(1, highest + 1, 2)
 
 
-def products(plan, highest=HIGHEST_HARMONIC):
-    """Every tone that reaches the modulator, with its name.
+def product_table(plan, highest=HIGHEST_HARMONIC, max_frequency=None):
+    """Every tone that reaches the modulator, as (names, frequencies).
 
-    The direct path carries the odd harmonics of both excitations. The mixer
-    carries them too, each moved by every odd harmonic of the LO.
+    The direct path carries the odd harmonics of both excitations. The mixer carries them too,
+    each moved by every odd harmonic of the LO. max_frequency drops the excitation harmonics that
+    the TIA no longer passes; the LO harmonics are limited by order alone, because the mixer
+    switches hard.
     """
-    excitations = {"f_L": plan.f_low, "f_H": plan.f_high}
-    for name, frequency in excitations.items():
-        for m in odd_orders(highest):
-            yield f"{m}*{name}", m * frequency
-    for n in odd_orders(highest):
-        yield f"{n}*LO", n * plan.lo
-        for name, frequency in excitations.items():
-            for m in odd_orders(highest):
-                yield f"|{n}*LO-{m}*{name}|", abs(n * plan.lo - m * frequency)
-                yield f"{n}*LO+{m}*{name}", n * plan.lo + m * frequency
+    orders = odd_orders(highest)
+    names, frequencies = [], []
+    for name, frequency in (("f_L", plan.f_low), ("f_H", plan.f_high)):
+        m = orders if max_frequency is None else orders[orders * frequency <= max_frequency]
+        harmonics = m * frequency
+        names += [f"{k}*{name}" for k in m]
+        frequencies.append(harmonics)
+        n = orders[:, None]
+        difference = np.abs(n * plan.lo - harmonics[None, :])
+        total = n * plan.lo + harmonics[None, :]
+        for row, k in enumerate(orders):
+            names += [f"|{k}*LO-{j}*{name}|" for j in m] + [f"{k}*LO+{j}*{name}" for j in m]
+            frequencies += [difference[row], total[row]]
+    names += [f"{k}*LO" for k in orders]
+    frequencies.append(orders * plan.lo)
+    return names, np.concatenate(frequencies)
 
 
 WANTED = {("1*f_L", "f_L"), ("|1*LO-1*f_H|", "f_HD")}
 
 
-def conflicts(plan, guard_hz=SPEC_GUARD_HZ, highest=HIGHEST_HARMONIC):
+def conflicts(plan, guard_hz=SPEC_GUARD_HZ, highest=HIGHEST_HARMONIC, max_frequency=None):
     """Products other than the wanted ones that fall within guard_hz of a bin."""
     if not (plan.f_low > 0 and plan.f_high > 0 and plan.f_down > 0 and guard_hz > 0):
         raise ValueError(f"a plan needs positive frequencies and guard: {plan}, {guard_hz}")
-    bins = {"DC": 0.0, "f_L": plan.f_low, "f_HD": plan.f_down}
+    if highest < 1 or (max_frequency is not None and max_frequency <= 0):
+        raise ValueError(f"a check needs a positive order and bandwidth: {highest}, {max_frequency}")
+    names, frequencies = product_table(plan, highest, max_frequency)
     found = []
-    for product, frequency in products(plan, highest):
-        for bin_name, centre in bins.items():
-            if (product, bin_name) in WANTED:
-                continue
-            distance = abs(frequency - centre)
-            if distance < guard_hz:
-                found.append(Conflict(product, frequency, bin_name, distance))
+    for bin_name, centre in (("DC", 0.0), ("f_L", plan.f_low), ("f_HD", plan.f_down)):
+        distance = np.abs(frequencies - centre)
+        for index in np.flatnonzero(distance < guard_hz):
+            if (names[index], bin_name) not in WANTED:
+                found.append(Conflict(names[index], float(frequencies[index]), bin_name,
+                                      float(distance[index])))
     return found
 
 
-def accepts(plan, guard_hz=SPEC_GUARD_HZ, highest=HIGHEST_HARMONIC):
-    return not conflicts(plan, guard_hz, highest)
+def accepts(plan, guard_hz=SPEC_GUARD_HZ, highest=HIGHEST_HARMONIC, max_frequency=None):
+    return not conflicts(plan, guard_hz, highest, max_frequency)
 
 
 def bench_plan(clock_hz, record_clocks, low_bin, down_bin, f_high):
