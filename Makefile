@@ -2,7 +2,7 @@ CONFIG := signoff/giamix.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all build layout impedance test signoff bench dev plots clean
+.PHONY: all build layout impedance test signoff bench dev crossings overload tone plots clean
 
 all: build
 
@@ -40,6 +40,19 @@ bench: build
 
 dev:
 	signoff sim benches/dev.toml $(BENCH) --corner $(CORNER)
+
+# OUTSIDE CI
+# Results of these runs are recorded in doc/crossings.rst and doc/long_runs.rst.
+crossings: build
+	$(PYTHON) tools/run_crossings.py --out build/crossings
+
+overload: build
+	signoff sim $(CONFIG) impedance --corner ss_cold --at dc_offset=0.22 --out build/signoff/overload_positive
+	signoff sim $(CONFIG) impedance --corner ss_cold --at dc_offset=-0.22 --out build/signoff/overload_negative
+
+tone: build
+	signoff sim benches/dev.toml tone --corner tt --out build/signoff/tone_tt
+	signoff sim benches/dev.toml tone --corner ff_hot --out build/signoff/tone_ff_hot
 
 # The spectrum is drawn from the impedance run at tt of the last whole signoff run.
 plots: build

@@ -26,11 +26,11 @@ rpd pds pd 50
 xdut vdd vss pd clk_in lo_in clk lon lop lobn lobp clock_buffer
 
 * LOADS
-xmix vt vcm mixp mixn lon lop lobn lobp vss vdd mixer
-rmp mixp vg 50k
-rmn mixn vg 50k
+rmixa vt mixa 50k
+rmixb vcm mixb 50k
+xmix mixa mixb vg vg lon lop lobn lobp vss vdd mixer
 ibias ib 0 pwl(0 10u 8u 10u 8.002u 0)
-xcmp vdd_cmp vdd_dig vss pd ib clk vcm vcm q qb comparator
+xcmp vdd_cmp vdd_dig vss pd ib clk vcm vcm q qd qbd comparator
 
 .control
 set num_threads=1

@@ -4,9 +4,11 @@ Giamix impedance measurement: DC and square waves at f_L and f_H on a 22 kOhm sa
 .include benches/common/excitation.spice
 
 * PLAN
-* f_L and f_HD sit on bins 6 and 4 of the 2048-clock record, and every planner product to
-* the 21st harmonic is at least two bins from DC, f_L and f_HD. The post step checks this again.
-.param f_low=30000 f_high=240000 f_down=20000
+* f_L and f_HD sit on bins 8 and 2 of the 2048-clock record and LO is off their 5 kHz grid.
+* Every planner product to the 21st harmonic is at least two bins from DC, f_L and f_HD, and
+* every product of harmonics up to the 1601st below half the clock is at least one bin away.
+* The post step checks both again.
+.param f_low=40000 f_high=290170 f_down=10000
 .param excitation=0.01 lead_in=256 record=2048 dc_offset=0.044
 
 * CHIP
@@ -34,12 +36,26 @@ rpol pol_src test_pol 50
 
 .control
 set num_threads=1
-save dout
+save dout xchip.x1p xchip.x1n xchip.x2p xchip.x2n
 * dout is read once a clock, mid-period. The lead-in also covers the recovery of the integrators
 * from the operating point, where they sit at the rails.
 let period = 1/10.24e6
 let t_stop = (256 + 2048) * period
 tran $&period $&t_stop
+
+* STATE SWINGS AFTER THE LEAD-IN
+let t_lead = 256 * period
+let x1_state = v(xchip.x1p) - v(xchip.x1n)
+let x2_state = v(xchip.x2p) - v(xchip.x2n)
+meas tran x1_high max x1_state from=$&t_lead to=$&t_stop
+meas tran x1_low min x1_state from=$&t_lead to=$&t_stop
+meas tran x2_high max x2_state from=$&t_lead to=$&t_stop
+meas tran x2_low min x2_state from=$&t_lead to=$&t_stop
+let x1_swing_v = max(x1_high, -x1_low) / 2
+let x2_swing_v = max(x2_high, -x2_low) / 2
+echo "x1_swing_v = $&x1_swing_v"
+echo "x2_swing_v = $&x2_swing_v"
+
 linearize dout
 wrdata dout.txt dout
 .endc

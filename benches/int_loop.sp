@@ -4,7 +4,6 @@
 .include circuits/tia_feedback.spice
 .include circuits/mixer.spice
 .include circuits/dac_driver.spice
-.include circuits/comparator.spice
 .include circuits/int_opamp.spice
 .include circuits/int1_network.spice
 .include circuits/int2_network.spice
@@ -36,8 +35,13 @@ xmixer mixa mixb vg1p vg1n vdd 0 0 vdd 0 vdd mixer
 * DAC DRIVER HELD IN ONE STATE
 xdac vdd 0 pd vdd 0 vrefp vrefn dac1p dac1n dac2p dac2n dac_driver
 
-* COMPARATOR AS THE SECOND INTEGRATOR'S LOAD, CLOCK HELD LOW
-xcomparator vdd vdd 0 pd ib_cmp 0 x2n x2p dout qd qbd comparator
+* COMPARATOR LOAD
+* The preamp's gate capacitance stands in for the comparator, and its bias diode for the
+* bias receiver. With the whole comparator the operating point fell into the state with the
+* second integrator's outputs at 0 V at ff_hot, which the DC closure below allows.
+cpre2p x2p 0 50f
+cpre2n x2n 0 50f
+xload_cmp ib_cmp ib_cmp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * FIRST INTEGRATOR
 xnet1 vt vcm mixa mixb dac1p dac1n vg1p vg1n x1p x1n 0 int1_network
@@ -63,8 +67,11 @@ cwire2n x2n 0 40f
 * An integrator has no DC feedback, so huge inductors across the capacitors set the operating
 * point. They resonate with C1 near 0.03 Hz and are open at every frequency read here. They also
 * tie the input common mode to the output, which allows a second operating point with every
-* output near 0 V, so the outputs are preset to 0.9 V.
-.nodeset v(x1p)=0.9 v(x1n)=0.9 v(x2p)=0.9 v(x2n)=0.9
+* output near 0 V, so the outputs, the virtual grounds and the TIA are preset to 0.9 V.
+.nodeset v(x1p)=0.9 v(x1n)=0.9 v(x2p)=0.9 v(x2n)=0.9 v(vg1p)=0.9 v(vg1n)=0.9 v(vg2p)=0.9 v(vg2n)=0.9
+.nodeset v(vt)=0.9 v(we)=0.9
+.nodeset v(xint1.tail)=0.33 v(xint1.stage1n)={vdd-0.65} v(xint1.stage1p)={vdd-0.65} v(xint1.cmgate)={vdd-0.73}
+.nodeset v(xint2.tail)=0.33 v(xint2.stage1n)={vdd-0.65} v(xint2.stage1p)={vdd-0.65} v(xint2.cmgate)={vdd-0.73}
 lhold1p vg1p x1n 1e12
 lhold1n vg1n x1p 1e12
 lhold2p vg2p x2n 1e12
@@ -72,9 +79,9 @@ lhold2n vg2n x2p 1e12
 
 .control
 set num_threads=1
-save vg1p vg1n a1p a1n vg2p vg2n a2p a2n i(vprobe1p) i(vprobe2p)
+save vg1p vg1n a1p a1n vg2p vg2n a2p a2n i(vprobe1p) i(vprobe2p) xint1.stage1n xint1.stage1p xint1.tail xint1.cmgate xint1.drvsrc xint2.stage1n xint2.stage1p xint2.tail xint2.cmgate xint2.drvsrc
 op
-print vg1p vg1n a1p a1n vg2p vg2n a2p a2n
+print vg1p vg1n a1p a1n vg2p vg2n a2p a2n xint1.stage1n xint1.stage1p xint1.tail xint1.cmgate xint1.drvsrc xint2.stage1n xint2.stage1p xint2.tail xint2.cmgate xint2.drvsrc
 
 * DIFFERENTIAL LOOPS
 * The probes of a loop are driven in antiphase. The circuit is symmetric, so the p-side quantities

@@ -29,7 +29,10 @@ xr_shift vbn vbr vss sky130_fd_pr__res_high_po_0p35 l=26  $ about 25 kOhm, 0.25 
 xm_cas_rep vbr vbr tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ replica of the cascodes at a third of their current
 
 * OUTPUT STAGE
-xm_out_p out n1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=300 l=1 nf=30 ad=43.5 as=43.5 pd=315 ps=315  $ W/L 300 stays saturated at vt = 1.36 V on 1.62 V, L=1 halves its gds against the 7.4 kOhm load
+* The LVT output pfet leaks about 1.2 nA/um at ff_hot with its gate at vdd, which would drive
+* 0.3 uA through Rf into the electrode in power-down, so a standard-threshold header cuts it off.
+xm_header out_src pd vdd vdd sky130_fd_pr__pfet_01v8 w=400 l=0.25 nf=80 ad=58 as=58 pd=423.2 ps=423.2  $ about 20 ohm at ss_cold, L=0.25 because L=0.15 leaks 44 nA/um at ff_hot
+xm_out_p out n1 out_src vdd sky130_fd_pr__pfet_01v8_lvt w=300 l=1 nf=30 ad=43.5 as=43.5 pd=315 ps=315  $ W/L 300 stays saturated at vt = 1.36 V on 1.62 V, L=1 halves its gds against the 7.4 kOhm load
 xm_out_n out nb vss vss sky130_fd_pr__nfet_01v8 w=480 l=1 nf=24 ad=69.6 as=69.6 pd=504 ps=504  $ 15x xm_nb, 300 uA keeps gm in xm_out_p when it sources 65 uA less at vt = 0.44 V
 
 * COMPENSATION

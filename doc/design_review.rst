@@ -117,3 +117,93 @@ Second review
      - In test mode the mixer follows the static lo pin, and the self-test is
        run once with lo high (49.9 counts) and once with lo low (33.3 counts).
      - selftest bench, two count_error figures at every corner.
+
+Review of the first landing
+---------------------------
+
+The first transistor landing was reviewed from its netlists, testbench decks and waveforms.
+Each case below was fixed in the circuit or the testbench, and the last column names the
+signoff row or the run outside CI that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 32
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - At every LO edge the mixer, switching vt and vcm ahead of Rmix, shared
+       its switched charge with the TIA output, and WE jumped by 10 to 115 mV.
+     - high
+     - Current-commutating mixer: the gates sit at the far ends of the two
+       Rmix resistors and commutate their currents into the first
+       integrator's virtual grounds, near 0.76 to 1.04 V. Each gate is a
+       40/0.15 LVT nfet and an 80/0.35 LVT pfet, under 300 ohm at ss_cold.
+     - full_scale bench, row full_scale_we_kick (at most 10 mV at every
+       corner); mixer configuration, row mixer_ron on the extracted mixer.
+   * - At ss_cold with -10 uA the TIA output pfet left saturation and the
+       op-amp gain fell from 51 to 34 dB.
+     - high
+     - Cascoded input pair in moderate inversion, mirror loads matched to a
+       300/1 output pfet, 480/1 sink. At least 60 dB from -10 to +10 uA.
+     - tia_opamp configuration, row tia_opamp_gain on the extracted op-amp;
+       full_scale bench, row full_scale_we_shift (at most 1 mV); crossings
+       run outside CI. Failure note *TIA op-amp gain lost at full scale*.
+   * - The DAC was driven from the output pin net, so the pin load skewed the
+       NRZ edges.
+     - medium
+     - Matched qd and qbd buffers drive the DAC driver, and dout has its own
+       buffer, balanced by a dummy predriver on qb_int.
+     - active bench with 5 pF on dout prints the clk-to-DAC delays of dac1p
+       and dac1n, rising and falling.
+   * - The StrongARM and an uncascoded preamp tail on vdd_cmp made its current
+       follow the input size.
+     - medium
+     - StrongARM on vdd_dig. vdd_cmp carries the bias mirror and the preamp,
+       whose tail is cascoded.
+     - wake bench, rows wake_latch and wake_latch_spread.
+   * - The wake bench judged the TIA against its absolute level and the
+       currents over one period.
+     - medium
+     - TIA error against vt - vcm, currents as the mean of the 32 periods that
+       end 10 us after release against the last 32.
+     - wake rows.
+   * - int_loop used ideal bias and ideal sources, tia_loop ran only at zero
+       current and always with an electrode.
+     - medium
+     - int_loop takes the bias block, the TIA with its feedback, the mixer and
+       the DAC driver held in one state, and the comparator as load. tia_loop
+       adds +-10 uA and a case with no electrode.
+     - int_loop rows; tia_loop rows and row tia_no_electrode_phase_margin
+       (at least 45 deg).
+   * - startup loaded the bias with LVT diodes and ramped once; powerdown
+       started in power-down.
+     - medium
+     - Receivers as drawn in each block, 1 us and 1 ms ramps; power-down
+       entered from normal operation with 2 uA through the sample.
+     - startup and powerdown rows.
+   * - The full scale was never run.
+     - high
+     - full_scale bench with the 22 kOhm sample at +10 and -10 uA, lo running.
+     - rows full_scale_we_kick and full_scale_we_shift.
+   * - A stuck-open gate on the vcm side moves each self-test count by only
+       2.7, inside its window.
+     - medium
+     - The difference of the lo-high and lo-low counts is checked against
+       16.6.
+     - selftest bench, row selftest_count_difference (within 3 counts).
+   * - The clk-to-DAC delays were not known to the model.
+     - low
+     - The active bench prints them.
+     - active bench, figures dac1p_rise_delay_ns and the three others.
+   * - The impedance plan was commensurate, so high harmonics of f_L moved by
+       LO harmonics landed on the bins.
+     - high
+     - f_L and f_HD on bins, LO off their grid (40 kHz, 10 kHz, 300.17 kHz).
+       The planner checks a plan to any order below a bandwidth, with the
+       21st as its default.
+     - planner tests (the commensurate plan is refused at the 25th order, the
+       bench plan passes at the 1601st with one bin of guard); the post step
+       of the impedance bench refuses a plan that fails either check.
+       Failure note *Impedance testbench plan with LO off the bin grid*.

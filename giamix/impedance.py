@@ -9,6 +9,7 @@ import numpy as np
 
 from giamix import design, lockin, planner
 
+HIGH_ORDER = 1601
 PLAN_KEYS = ("f_low", "f_high", "f_down", "excitation", "sample", "lead_in", "record")
 
 
@@ -70,7 +71,9 @@ def main(run_dir):
     plan = read_plan(os.path.join(run_dir, "run.sp"))
     bench = planner.Plan(plan["f_low"], plan["f_high"], plan["f_down"])
     bin_hz = design.CLOCK_HZ / plan["record"]
-    clashes = planner.conflicts(bench) + planner.conflicts(bench, guard_hz=2 * bin_hz)
+    clashes = (planner.conflicts(bench) + planner.conflicts(bench, guard_hz=2 * bin_hz)
+               + planner.conflicts(bench, guard_hz=bin_hz, highest=HIGH_ORDER,
+                                   max_frequency=design.CLOCK_HZ / 2))
     if clashes:
         raise ValueError(f"the bench plan is refused: {clashes[0]}")
     for name in ("f_low", "f_down"):

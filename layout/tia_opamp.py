@@ -17,6 +17,7 @@ DEVICES = {
     "sink": ("nfet_01v8", {"w": 16, "l": 1, "nf": 10, "viagb": 100}),
     "out_n": ("nfet_01v8", {"w": 20, "l": 1, "nf": 24, "viagb": 100}),
     "out_p": ("pfet_01v8_lvt", {"w": 10, "l": 1, "nf": 30, "viagt": 100}),
+    "header": ("pfet_01v8", {"w": 5, "l": 0.25, "nf": 80, "viagate": 0, "viagb": 100}),
     "bias": ("pfet_01v8_lvt", {"w": 4, "l": 2, "nf": 4, "viagt": 100}),
     "clamp": ("pfet_01v8", {"w": 0.5, "l": 0.5, "nf": 1, "viagb": 100}),
     "inv_p": ("pfet_01v8", {"w": 1, "l": 0.5, "nf": 1, "viagb": 100}),
@@ -44,6 +45,7 @@ LOAD_XY = (0.0, 29.6)
 SINK_XY = (30.96, 0.0)
 OUT_N_XY = (55.95, 0.0)
 OUT_P_XY = (55.95, 29.6)
+HEADER_XY = (54.35, 41.565)            # bottom ring under the vdd bus
 BIAS_XY = (-37.86, 35.0)
 SHIFT_XY = (-16.0, 9.0)                # turned to run along x, r0 (vbn) at the left
 ZERO_XY = (66.0, 17.3)                 # turned to run along x, r0 (n1) at the left
@@ -62,13 +64,21 @@ CAS_SOURCE_DY, CAS_DRAIN_DY = -1.5, 1.5
 N1_Y, ND_Y = 22.9, 23.9
 LOAD_VDD_Y = 33.5
 NB_Y = 10.355
+HEADER_SOURCE_Y, OUT_SRC_Y = 39.6, 40.6
 VBN_Y = 18.4
-VDD_BUS = (37.95, 38.55)
-VSS_BUS = (-15.0, -14.0)
 PD_B_Y = 43.3
 PORT_Y = -12.0
 BLOCK_X = (-48.0, 77.0)
 NWELL_BOX = ((-48.0, 20.9), (76.6, 43.0))
+
+# Supply buses and output straps
+# Every met2 path of the output stage's current (up to 0.7 mA at ff_hot) is 1.5 um wide. That holds
+# 1.5 mA at a conservative 1 mA/um, against the 2.8 mA/um average DC that the kit's tech LEF allows
+# for met1 and met2 at 90 C. Its cuts allow 0.29 mA per via1 and 0.48 mA per via2.
+POWER_WIDTH = 1.5
+VDD_BUS = (37.05, 38.55)              # grown down over the rows' own vdd sheets
+VSS_BUS = (-15.0, -13.5)
+OUT_STRAP_Y = (6.0, 26.6)             # drain straps of xm_out_n and xm_out_p
 
 # Risers, x
 XD_X, XO_X = CAS_D_XY[0], CAS_O_XY[0]
@@ -273,6 +283,13 @@ def switch_drain(canvas, placed):
     return snap(x), snap(y)
 
 
+def via_block(canvas, kind, x, y, pitch=0.4):
+    """Four cuts in a square around one point, for a path of the output current."""
+    for dx in (-pitch / 2, pitch / 2):
+        for dy in (-pitch / 2, pitch / 2):
+            canvas.via(kind, x + dx, y + dy)
+
+
 def draw(work):
     made = make_devices(DEVICES, work, prefix="tia_opamp_")
     top = gdstk.Cell("tia_opamp")
@@ -287,6 +304,7 @@ def draw(work):
     sink = made["sink"].place(top, SINK_XY)
     out_n = made["out_n"].place(top, OUT_N_XY)
     out_p = made["out_p"].place(top, OUT_P_XY)
+    header = made["header"].place(top, HEADER_XY)
     bias = made["bias"].place(top, BIAS_XY)
     shift = made["shift"].place(top, SHIFT_XY, rotation=math.pi / 2)
     zero = made["zero"].place(top, ZERO_XY, rotation=math.pi / 2)
@@ -408,22 +426,61 @@ def draw(work):
     even = list(range(0, len(out_p_x), 2))
     odd = list(range(1, len(out_p_x), 2))
     py = OUT_P_XY[1]
-    strap(c, out_p, odd, py - 3.0, span=(out_p_x[1], OUT_X))
+    strap(c, out_p, odd, OUT_STRAP_Y[1], span=(out_p_x[1], OUT_X))
+    c.hline("met2", out_p_x[1], OUT_X, OUT_STRAP_Y[1], width=POWER_WIDTH)
     strap(c, out_p, even, py + 2.5)
-    ring_vias(c, out_p, "top")
-    c.rect("met2", out_p_x[0] - 0.16, py + 2.34, out_p_x[-1] + 0.16, VDD_BUS[1])
+    ring_y = ring_vias(c, out_p, "top")
+    c.rect("met2", out_p_x[0] - 0.16, ring_y - 0.16, out_p_x[-1] + 0.16, VDD_BUS[1])
+
+    # Power-down header
+    # A met2 band joins the header's sources to the vdd bus below them. out_src crosses the bus
+    # to the output pfet's sources on a met3 sheet.
+    hx = stripe_x(header)
+    hy = HEADER_XY[1]
+    ring_vias(c, header, "bottom", xs=[hx[i] for i in range(1, len(hx), 4)])
+    strap(c, header, list(range(0, len(hx), 2)), HEADER_SOURCE_Y)
+    c.rect("met2", hx[0] - 0.16, VDD_BUS[1] - 0.1, hx[-1] + 0.16, HEADER_SOURCE_Y + 0.16)
+    header_drain = list(range(1, len(hx), 2))
+    strap(c, header, header_drain, OUT_SRC_Y)
+    for i in header_drain:
+        c.via("via2", hx[i], OUT_SRC_Y)
+    for i in even:
+        c.via("via2", out_p_x[i], py + 2.5)
+    c.rect("met3", min(hx[1], out_p_x[0]) - 0.2, py + 2.3,
+           max(hx[-2], out_p_x[-1]) + 0.2, OUT_SRC_Y + 0.2)
+
+    # Short gates get their contacts at alternate ends, so an li bar joins each row of pads and
+    # mcons lift both rows onto met1 bars, which meet over the ring's left side.
+    pads = [gate_pad(header, f, "top", "li") for f in range(len(header.units))]
+    rows = {}
+    for f, pad in enumerate(pads):
+        rows.setdefault("top" if pad[0][1] > hy else "bottom", []).append(f)
+    ring_x = snap(ring_li(header, "left")[0][0])
+    for side, fingers in rows.items():
+        first, last = pads[fingers[0]], pads[fingers[-1]]
+        y = snap((first[0][1] + first[1][1]) / 2)
+        c.rect("li", first[0][0], first[0][1], last[1][0], first[1][1])
+        c.rect("met1", ring_x - 0.3, y - 0.145, last[1][0], y + 0.145)
+        for f in fingers[::4]:
+            c.via("mcon", snap((pads[f][0][0] + pads[f][1][0]) / 2), y)
+        rows[side] = y
+    c.rect("met1", ring_x - 0.3, rows["bottom"] - 0.145, ring_x, rows["top"] + 0.145)
+    pd_y = rows["top"]
+    c.via("via1", ring_x - 0.15, pd_y)
+    c.hline("met2", PD_X, ring_x - 0.15, pd_y)
 
     nx = stripe_x(out_n)
-    strap(c, out_n, list(range(1, len(nx), 2)), OUT_N_XY[1] + 6.0, span=(nx[1], OUT_X))
+    strap(c, out_n, list(range(1, len(nx), 2)), OUT_STRAP_Y[0], span=(nx[1], OUT_X))
+    c.hline("met2", nx[1], OUT_X, OUT_STRAP_Y[0], width=POWER_WIDTH)
     strap(c, out_n, list(range(0, len(nx), 2)), OUT_N_XY[1] - 6.0)
     ring_vias(c, out_n, "bottom")
     c.rect("met2", nx[0] - 0.16, VSS_BUS[0], nx[-1] + 0.16, OUT_N_XY[1] - 5.84)
     bar = gate_bar(c, out_n, list(range(len(out_n.units))), "top")
     for x in (nx[1], nx[12], nx[-2]):
         c.via("via1", x, bar[2])
-    c.stack(OUT_X, OUT_N_XY[1] + 6.0, 2, 3)
-    c.stack(OUT_X, py - 3.0, 2, 3)
-    c.vline("met3", OUT_X, OUT_N_XY[1] + 6.0, py - 3.0, width=1.0)
+    for y in OUT_STRAP_Y:
+        via_block(c, "via2", OUT_X, y)
+    c.vline("met3", OUT_X, *OUT_STRAP_Y, width=1.0)
     label(top, "out", "met3", (OUT_X, 12.0))
 
     # Tail and nb sink
@@ -517,7 +574,8 @@ def draw(work):
     c.via("via2", PD_B_X, dy)
     c.vline("met3", PD_B_X, dy, PD_B_Y)
     c.via("via2", PD_X, g0[1])
-    c.vline("met3", PD_X, g0[1], gy)
+    c.vline("met3", PD_X, g0[1], pd_y)
+    c.via("via2", PD_X, pd_y)
     label(top, "pd", "met3", (PD_X, 25.0))
     dx, dy = switch_drain(c, off_nb)
     c.via("via2", dx, dy)

@@ -6,7 +6,7 @@ import pytest
 from giamix import design, impedance
 from modulator import bitstream
 
-PLAN = {"f_low": 30e3, "f_high": 240e3, "f_down": 20e3, "excitation": 0.01,
+PLAN = {"f_low": 40e3, "f_high": 290.17e3, "f_down": 10e3, "excitation": 0.01,
         "sample": 22e3, "lead_in": 256, "record": 2048}
 DC_CURRENT = 2e-6
 
@@ -61,7 +61,7 @@ def test_garbled_dout_fails(case, cases):
 
 def test_plan_is_read_from_the_deck(cases):
     plan = impedance.read_plan(cases / "plan_deck.sp")
-    assert plan["f_low"] == 30000 and plan["record"] == 2048
+    assert plan["f_low"] == 40000 and plan["f_high"] == 290170 and plan["record"] == 2048
 
 
 def test_deck_without_plan_fails(cases):

@@ -31,13 +31,43 @@ def test_product_one_bin_from_f_hd_is_rejected():
     assert [(c.product, c.bin_name, c.distance) for c in found] == [("|1*LO-21*f_L|", "f_HD", BIN_HZ)]
 
 
+BENCH_PLAN = Plan(8 * BIN_HZ, 290.17e3, 2 * BIN_HZ)
+COMMENSURATE_PLAN = Plan(30e3, 240e3, 20e3)
+HIGH_ORDER = {"highest": 1601, "max_frequency": 5.12e6}
+
+
 def test_impedance_bench_plan_keeps_two_bins():
-    bench = Plan(6 * BIN_HZ, 48 * BIN_HZ, 4 * BIN_HZ)
-    assert accepts(bench) and accepts(bench, guard_hz=2 * BIN_HZ)
+    assert accepts(BENCH_PLAN) and accepts(BENCH_PLAN, guard_hz=2 * BIN_HZ)
+
+
+def test_impedance_bench_plan_keeps_one_bin_at_high_order():
+    assert accepts(BENCH_PLAN, guard_hz=BIN_HZ, **HIGH_ORDER)
+
+
+def test_specified_plan_is_accepted_at_high_order():
+    assert accepts(SPEC_PLAN, **HIGH_ORDER)
+
+
+def test_commensurate_plan_is_rejected_at_high_order():
+    # 3*260 - 25*30 = 30 kHz and 27*30 - 3*260 = 30 kHz land exactly on the f_L bin
+    assert accepts(COMMENSURATE_PLAN)
+    found = {(c.product, c.bin_name, c.distance) for c in conflicts(COMMENSURATE_PLAN, **HIGH_ORDER)}
+    assert ("|3*LO-25*f_L|", "f_L", 0.0) in found and ("|3*LO-27*f_L|", "f_L", 0.0) in found
+
+
+def test_bandwidth_drops_harmonics_above_it():
+    # the 27th harmonic of f_L is 810 kHz, so a 700 kHz bandwidth leaves the f_L products out
+    narrow = conflicts(COMMENSURATE_PLAN, highest=1601, max_frequency=700e3)
+    assert not [c for c in narrow if c.bin_name == "f_L"]
+
+
+def test_order_edge_in_both_orders():
+    assert not [c for c in conflicts(COMMENSURATE_PLAN, highest=23) if c.bin_name == "f_L"]
+    assert [c for c in conflicts(COMMENSURATE_PLAN, highest=25) if c.bin_name == "f_L"]
 
 
 def test_wanted_products_are_not_conflicts():
-    plan = Plan(6 * BIN_HZ, 48 * BIN_HZ, 4 * BIN_HZ)
+    plan = BENCH_PLAN
     products = {c.product for c in conflicts(plan, guard_hz=1.0)}
     assert "|1*LO-1*f_H|" not in products and "1*f_L" not in products
 
@@ -52,3 +82,9 @@ def test_guard_edge_in_both_orders():
 def test_non_physical_plan_fails(plan):
     with pytest.raises(ValueError):
         conflicts(plan)
+
+
+@pytest.mark.parametrize("check", [{"highest": 0}, {"max_frequency": 0.0}, {"max_frequency": -1e6}])
+def test_non_physical_check_fails(check):
+    with pytest.raises(ValueError):
+        conflicts(SPEC_PLAN, **check)
