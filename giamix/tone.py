@@ -29,11 +29,12 @@ def read_tone_plan(deck_path):
 def figures(levels, tone_bin, band_bins):
     """SNDR in the band and the second and third harmonics, in dB and dBc.
 
-    The tone must sit on bin tone_bin of the record. Bins up to LOBE are DC, and each
-    harmonic takes its own main lobe.
+    The tone must sit on bin tone_bin of the record, far enough from DC that its second
+    harmonic's lobe does not reach its own. Bins up to LOBE are DC, and each harmonic takes its
+    own main lobe.
     """
     count = len(levels)
-    if not (LOBE < tone_bin and 3 * tone_bin + LOBE < count // 2 and tone_bin < band_bins < count // 2):
+    if not (2 * LOBE < tone_bin and 3 * tone_bin + LOBE < count // 2 and tone_bin < band_bins < count // 2):
         raise ValueError(f"tone bin {tone_bin} and band {band_bins} do not fit a record of {count}")
     window = lockin.hann(count)
     power = np.abs(np.fft.rfft((levels - np.mean(levels)) * window)) ** 2

@@ -38,7 +38,7 @@ def test_white_noise_gives_the_expected_sndr():
     assert result["sndr_db"] == pytest.approx(expected, abs=0.3)
 
 
-@pytest.mark.parametrize("tone_bin, band", [(2, 32), (9, 8), (3000, 4000)])
+@pytest.mark.parametrize("tone_bin, band", [(2, 32), (4, 32), (9, 8), (3000, 4000)])
 def test_tone_that_does_not_fit_fails(tone_bin, band):
     with pytest.raises(ValueError):
         tone.figures(record(-60.0, -70.0), tone_bin, band)

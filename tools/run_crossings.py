@@ -8,7 +8,7 @@ import subprocess
 
 CONFIG = "benches/crossings.toml"
 BENCHES = ["startup", "tia_opamp_gain", "tia_loop", "feedback_ratio", "mixer_ron", "dev_selftest_switch",
-           "int_loop", "dev_comparator", "dev_dac_driver", "dev_clock_buffer"]
+           "int_loop", "dev_comparator", "dev_dac_driver", "dev_clock_buffer", "wake"]
 CORNERS = ["slow_cold", "fast_hot_low", "ss_rc_low", "ff_rc_high"]
 
 
@@ -24,17 +24,19 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default="build/crossings")
     parser.add_argument("--workers", type=int, default=4)
+    parser.add_argument("--bench", action="append", choices=BENCHES, help="only these testbenches")
     args = parser.parse_args()
     os.makedirs(args.out, exist_ok=True)
-    jobs = [(bench, corner) for bench in BENCHES for corner in CORNERS]
+    jobs = [(bench, corner) for bench in args.bench or BENCHES for corner in CORNERS]
     failed = 0
     with concurrent.futures.ThreadPoolExecutor(args.workers) as pool:
         results = list(pool.map(lambda job: run(*job, args.out), jobs))
-    with open(os.path.join(args.out, "summary.txt"), "w") as summary:
+    name = "summary.txt" if not args.bench else "summary_" + "_".join(args.bench) + ".txt"
+    with open(os.path.join(args.out, name), "w") as summary:
         for bench, corner, code, lines in results:
             failed += code != 0
             summary.write(f"## {bench} at {corner} (exit {code})\n" + "\n".join(lines) + "\n\n")
-    print(open(os.path.join(args.out, "summary.txt")).read())
+    print(open(os.path.join(args.out, name)).read())
     if failed:
         raise SystemExit(f"{failed} of {len(jobs)} runs failed")
 

@@ -13,84 +13,120 @@ Analyzer Based on the Heterodyne Architecture* (Mesri, Sampietro, Ferrari), Sect
 ```
  CE (board)                                                          VREFP  VREFN
    |                                                                     |
- [cell]          +---- Rin 10k --------------------------+          dac_driver <-- dout
-   |             |                                       v               |
-  WE --+-- tia_opamp --vt-- mixer (lon lop lobn lobp) -- Rmix 50k --> int1 --> int2 --> comparator --> dout
-       |   (vcm)     |                                        Rdac1 13k    Rdac2        (clk)
-       +-- Rf 40k || Cf 2p (tia_feedback) --+
+ [cell]          +---- Rin 10k ---------------------------+         dac_driver <-- qd, qbd
+   |             |                                        v              |
+  WE --+-- tia_opamp --vt-- Rmix 50k --mixa--+        vg1p/vg1n        Rdac1 13k   Rdac2
+       |   (vcm)     vcm -- Rmix 50k --mixb--+-- mixer --^  int1 --> int2 --> comparator --> dout
+       +-- Rf 40k || Cf 2p (tia_feedback) --+  (lon lop lobn lobp)              (clk)
        +-- test switch -- Rtest 80k -- VREFP / VREFN  (selftest_switch, test_en, test_pol)
 
  bias: constant-gm reference, 10 uA to tia_opamp, int1, int2, comparator
  clock_buffer: clk, and the four mixer gate drives from lo; all gates open in power-down
 ```
 
-The circuits are hand-written ngspice subcircuits on the SKY130 PDK, one block a file in
-`circuits/`, with the top level in `circuits/giamix.spice`. The self-test sequencer is
-synthesisable SystemVerilog in `rtl/sequencer.sv`. The lock-in, the planner and the bench post
-steps are Python in `giamix/`.
+The mixer commutates the currents of the two Rmix resistors at their far ends into the first
+integrator's virtual grounds, so its gates sit near 0.9 V with a few mV across them and the TIA
+output sees only resistors. The circuits are hand-written ngspice subcircuits on the SKY130 PDK,
+one block a file in `circuits/`, with the top level in `circuits/giamix.spice`. The TIA op-amp,
+its feedback network and the mixer are drawn by `layout/draw.py` with gdstk, from devices that
+Magic's own SKY130 device procedures generate. The self-test sequencer is synthesisable
+SystemVerilog in `rtl/sequencer.sv`. The lock-in, the planner and the post steps are Python in
+`giamix/`.
 
 ## Results
 
-Every figure below is from the schematic (transistors, junction areas, estimated wire loads at the
-top level) in a whole `signoff run signoff/giamix.toml` on a clean clone, the run that CI makes.
-No layout or model exists yet, so no figure comes from an extracted netlist or the model. The run
-leaves its record in `build/signoff/giamix/report.json`.
+The figures below come from `signoff sim` runs of each sign-off bench at each corner on this
+machine, the same decks and corners that `signoff run signoff/giamix.toml` runs in CI. Every
+bench that includes the top level simulates tia_opamp, tia_feedback and mixer as extracted from
+their GDS (capacitance only) and the other blocks as schematics with junction areas and
+estimated wire loads. Benches that do not include the top level say so in the source column.
+The CI run leaves its own record in `build/signoff/giamix/report.json`.
 
-| row | limit | figure | worst corner | bench |
+| row | limit | figure | worst corner | source |
 | --- | --- | --- | --- | --- |
-| active_current | at most 3.0 mA | 1.40 mA | tt | active |
-| powerdown_current | at most 2 uA | 0.19 uA | ff_hot | powerdown |
-| powerdown_electrode_current (own) | at most 100 nA | 22 nA | ff_hot | powerdown |
-| wake_tia | within 1 % | -0.028 % | ss_cold | wake |
-| wake_int1 | within 1 % | -0.063 % | ff_hot | wake |
-| wake_int2 | within 1 % | -0.015 % | ff_hot | wake |
-| wake_latch | within 1 % | 0.47 % | ff_hot | wake |
-| wake_latch_spread (own) | at most 0.3 % | 1.28 %, missed (0.46 % at tt) | ff_hot | wake |
-| selftest_count, lo high and lo low | within 5 counts | -0.92 counts (six values from -0.92 to 0.72) | ss_cold | selftest |
-| selftest_running_lo (own) | within 5 counts | -1.6 counts | ff_hot | selftest |
-| tia_phase_margin, rs 1k to 10k | at least 55 deg | 74.6 deg | ss_cold, rs = 1k | tia_loop |
-| int1 / int2 phase margin | at least 55 deg | 92.6 / 89.8 deg | ff_hot | int_loop |
-| int1 / int2 common-mode phase margin | at least 45 deg | 66.4 / 63.2 deg | ff_hot | int_loop |
-| bias_startup | within 1 % | 0.00 % | every corner | startup |
-| function_typical | within 2 % | 0.98 % (22216 ohm) | tt only | impedance |
-| function | within 2 % | 0.73 % (-0.10 % at ss_cold, 0.58 % at tt) | ff_hot | impedance |
+@@ROWS@@
 
-The rows of the model, the mismatch self-test and the sequencer flow are not built yet. They stand in
-`signoff/pending` with every other open item.
+The model, the mismatch self-test on the model, the model's agreement with the transistors and
+the sequencer flow are not built yet. They stand in `signoff/pending` with every other open item.
 
-The impedance run at tt read a DC current of 2.007 uA (2.0 uA applied), |Z(f_L)| = 22087 ohm and
-|Z(f_H)| = 22216 ohm on the 22 kOhm sample. At ss_cold and ff_hot |Z| moves with the sheet
-resistance of Rf (-9.2 % and +14.0 %), which is why the absolute row is judged at tt only, while
-the ratio of the two impedances stays within 0.8 %.
+@@IMPEDANCE@@
 
 ![Spectrum of the impedance bitstream](doc/figures/impedance_spectrum.png)
 
-The figure is the spectrum of the measured 2048-clock record of that run (Hann window, schematic,
-tt), drawn by `tools/plot_spectrum.py` with `make plots`, which generates the PNG. The f_L and
-f_HD tones stand at about -29 and -46 dBFS in the grey 40 kHz band, and the noise is shaped out of
-it. The lo tone and its products sit near 260 kHz.
+The spectrum figure is from the first landing's plan (f_L 30 kHz, f_H 240 kHz) and has not been
+redrawn for the plan above.
 
-The impedance bench took 1509 s of CPU time at tt and 1544 s at ff_hot (ngspice, one thread, in
-`signoff sim` on this machine). That misses the budget of 15 minutes, and the open item is in
-`signoff/pending`. Looser tolerances halved the time but flipped comparator decisions, so they
-were dropped. A whole `signoff run` took 31 minutes of wall time on 8 cores.
+### Drawn core
+
+| block | size | DRC | LVS | own row, worst extracted figure |
+| --- | --- | --- | --- | --- |
+| tia_opamp | 149.3 x 60.2 um | 0 errors (KLayout and Magic) | match, 26 devices | open-loop gain over +-10 uA, at least 60 dB: 64.9 dB at ff_hot |
+| tia_feedback | 42.3 x 96.7 um | 0 errors | match, 10 devices | Rtest / (2 Rf) within +-0.2 %: under 1e-10 % |
+| mixer | 54.0 x 29.7 um | 0 errors | match, 8 devices | largest gate on-resistance, at most 300 ohm: 266.9 ohm at ss_cold |
+
+The figures are from `signoff run` of each block's configuration on this machine. The ratio row
+of tia_feedback is met trivially on a capacitance-only extraction, because the units are drawn
+alike and wire resistance is not extracted, so it checks the unit count and sizes of each string.
+Magic's extraction of tia_feedback adds about 90 fF between we and vt on top of the two MIM
+plates, so Cf reads 2.09 pF at tt against the drawn 2.00 pF. We have not found out whether that
+is wiring over the plates or the plate area counted twice.
+
+Each block has its own configuration of kind analog (`signoff/tia_opamp.toml`,
+`signoff/tia_feedback.toml`, `signoff/mixer.toml`) with the three corners. The GDS is built by
+`make layout` from `layout/draw.py` and is never committed. The layout fault of
+`tests/faults/layout_rtest_unit_in_rf.patch` wires one Rtest unit into the Rf string, and LVS of
+tia_feedback catches it.
+
+| tia_opamp | tia_feedback | mixer |
+| --- | --- | --- |
+| ![tia_opamp](doc/figures/layout_tia_opamp.png) | ![tia_feedback](doc/figures/layout_tia_feedback.png) | ![mixer](doc/figures/layout_mixer.png) |
+
+The pictures are drawn from the GDS of `make layout` by `tools/plot_layout.py`.
+
+### Mismatch
+
+`benches/dc_mismatch.sp` runs 30 samples at each corner with the signoff command's fixed seeds
+and prints the draws that the model will read. From the runs on this machine (schematic of the
+integrator network, op-amps and comparator, extracted TIA core):
+
+| draw | spread over 30 samples at each corner |
+| --- | --- |
+| Rtest / (2 Rf) - 1 (row feedback_ratio_mismatch, within +-1 %) | -0.54 to +0.39 %, sigma 0.19 % |
+| Rin pair | -0.74 to +0.54 %, sigma 0.27 % |
+| Rmix pair | -0.40 to +0.37 %, sigma 0.21 % |
+| Rdac1 pair | -0.58 to +0.34 %, sigma 0.21 % |
+| TIA offset (WE against vcm) | -1.70 to +1.44 mV, sigma 0.73 to 0.78 mV |
+| first integrator op-amp offset | -5.6 to +3.2 mV, sigma 1.8 to 2.0 mV |
+| second integrator op-amp offset | -3.3 to +4.0 mV, sigma 1.6 to 1.7 mV |
+| comparator preamp offset | -7.0 to +7.9 mV, sigma 3.5 to 3.6 mV |
+
+The TIA offset is also the error of the WE potential against vcm. The comparator figure is the
+preamp's input-referred offset; the latch's own offset, divided by a preamp gain of about 6, is
+left out.
 
 ## Running it
 
 The project needs `signoff`, the sign-off command installed on this machine, together with
-ngspice 45, Icarus Verilog and Python 3. The first `make` target installs numpy and pytest with
-pip and builds the sequencer image that ngspice runs through d_cosim.
+ngspice 45, Icarus Verilog, Magic and Python 3. The first `make` target installs numpy, pytest and
+gdstk with pip, builds the sequencer image that ngspice runs through d_cosim and draws the GDS
+of the drawn core.
 
 | command | what it does |
 | --- | --- |
 | `make impedance` | main job: the impedance measurement at tt, printing `dc_ua`, `zl_ohm`, `zh_ohm` and the errors |
-| `make test` | the project's tests: planner, lock-in, impedance post step and a sequencer test in Icarus |
+| `make test` | the project's tests: planner, lock-in, impedance and tone post steps, and a sequencer test in Icarus |
+| `make layout` | draws tia_opamp, tia_feedback and mixer into `build/gds` |
 | `make signoff` | `signoff run signoff/giamix.toml`, every bench at every corner with the corners in parallel |
+| `make crossings` | each block's shortest bench at the four crossings of `benches/crossings.toml`, outside CI |
+| `make overload` | the impedance bench at ss_cold with +10 uA and with -10 uA DC, outside CI |
+| `make tone` | the whole-chip tone run at tt and ff_hot (about 45 min each), outside CI |
 | `make bench BENCH=wake CORNER=ss_cold` | one sign-off bench at one corner |
 | `make dev BENCH=dev_mixer CORNER=tt` | one block testbench of `benches/dev.toml`, outside sign-off |
 
-Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that
-everything that failed is on the pending list, and no release is cut while a row stands there.
+CI runs `signoff run` whole on each configuration in `signoff/` (giamix, tia_opamp,
+tia_feedback and mixer). Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
+that everything that failed is on the pending list, and no release is cut while a row stands
+there.
 
 ## Pins
 
@@ -102,14 +138,16 @@ everything that failed is on the pending list, and no release is cut while a row
 | lo | input | mixer clock at f_H + f_HD, or a static level during the self-test |
 | pd | input | power-down, high cuts every bias path and opens every mixer gate |
 | test_en, test_pol | input | self-test current on, and its polarity (1 drives +5 uA into WE) |
-| dout | output | bitstream, 1 for current into WE |
+| dout | output | bitstream, 1 for current into WE, own buffer for up to 5 pF |
 | vdd_tia, vdd_int1, vdd_int2, vdd_cmp, vdd_dig, vss | supply | 1.62 V to 1.98 V, one pin a block group |
 
 ## Operation
 
-In normal operation lo runs and the mixer commutates the pair (vt, vcm) into the first
-integrator through Rmix = 5 Rin, so the f_H path has 0.2 of the direct gain before the 2/pi of the
-square-wave LO. Full scale is +-10 uA at 0.65 of the DAC range at tt.
+In normal operation lo runs and the mixer commutates the currents of the two Rmix resistors
+(Rmix = 5 Rin, from vt and from vcm) between the first integrator's virtual grounds, so the f_H
+path has 0.2 of the direct gain before the 2/pi of the square-wave LO. Full scale is +-10 uA at
+0.65 of the DAC range at tt. The DAC driver takes its inputs from matched buffers on the latch
+outputs, and dout has a buffer of its own, so the pin load does not reach the NRZ edges.
 
 The self-test switches an 80 kOhm res_high_po current of +-5 uA into WE. The sequencer waits
 128 clocks after rst_n rises (rst_n must be low while pd is high), then counts ones for 128 clocks
@@ -123,24 +161,28 @@ inverters are in high impedance.
 
 ## Testbenches
 
-Each sign-off bench is a plain ngspice deck in `benches/` that includes the top level, the board
-supplies and references through their source resistance, and a 10.24 MHz clock through 50 ohm.
+Each sign-off bench is a plain ngspice deck in `benches/`. The whole-chip benches include the top
+level, the board supplies and references through their source resistance, and a 10.24 MHz clock
+through 50 ohm.
 
 | bench | what it runs |
 | --- | --- |
-| active | whole chip, normal mode, 20 us, supply and reference current |
-| powerdown | whole chip in power-down with the 22 kOhm sample and CE 0.2 V above vcm |
-| wake | test mode from pd release, TIA output and block supply currents 10 us later against the last 32 periods |
-| startup | bias reference after a 20 us supply ramp |
-| tia_loop | TIA loop gain by Tian's probe into a Randles cell, rs swept |
-| int_loop | both integrators, differential and common-mode loop gain |
+| active | whole chip, normal mode, 20 us, supply and reference current, clk-to-DAC delays with 5 pF on dout |
+| powerdown | whole chip entering power-down from normal operation, then CE 0.2 V above vcm with the 22 kOhm sample |
+| wake | test mode from pd release, TIA signal and 32-period supply means 10 us later against the last 32 periods |
+| startup | bias reference with each block's receiver, after 1 us and 1 ms supply ramps |
+| tia_loop | TIA loop gain by Tian's probe into a Randles cell, rs swept, at 0 and +-10 uA, and with no electrode |
+| int_loop | both integrators with the bias block, the TIA, the mixer and the DAC driver, differential and common-mode loop gain |
+| full_scale | whole chip at +10 and -10 uA DC on the 22 kOhm sample, lo running: WE kick and WE shift |
+| dc_mismatch | 30 samples a corner: Rtest to Rf ratio, resistor pair mismatch, op-amp and comparator offsets |
 | impedance | DC and two square waves on a 22 kOhm sample, 256 lead-in and 2048 measured clocks, lock-in post step |
 | selftest | whole chip with the sequencer RTL in d_cosim, lo high, lo low, lo running |
 
-The impedance plan uses f_L = 30 kHz and f_HD = 20 kHz, bins 6 and 4 of the 2048-clock record,
-and f_H = 240 kHz with lo at 260 kHz. The planner accepts it, and every product of odd harmonics
-to the 21st lies at least two bins from DC, f_L and f_HD. The post step takes the nominal gains from
-the drawn values (Rf, Cf, Rin, Rmix, Rdac1, VREFP - VREFN) and never from a simulation.
+The impedance plan puts f_L = 40 kHz and f_HD = 10 kHz on bins 8 and 2 of the 2048-clock record,
+with lo at 300.17 kHz (f_H = 290.17 kHz), off their 5 kHz grid. Every product of odd harmonics to
+the 21st lies at least two bins from DC, f_L and f_HD, and every product of harmonics to the
+1601st below half the clock at least one bin. The post step checks both and takes the nominal
+gains from the drawn values (Rf, Cf, Rin, Rmix, Rdac1, VREFP - VREFN), never from a simulation.
 
 The testbench clock has extra breakpoints after each rising edge, because ngspice's step control
 otherwise steps over the StrongARM regeneration and flips decisions. The failure note *Modulator
@@ -148,7 +190,9 @@ stuck in a large limit cycle in simulation* gives the case.
 
 ## Documents
 
-- `doc/design_review.rst` is the review table of the plan, with the test or run for each case.
+- `doc/design_review.rst` is the review table of the plan and of the first landing, with the test or run for each case.
 - `doc/integrators.rst` describes the loop filter and its scaling.
+- `doc/crossings.rst` records each block's shortest bench at the crossings of the specification's ranges.
+- `doc/long_runs.rst` records the overload and tone runs outside CI.
 - `doc/failures/` holds one short note for each design failure met so far.
 - `signoff/pending` lists every unmet row and every part not built yet.
