@@ -41,12 +41,10 @@ First review
      - vdd_cmp feeds only the preamp and the StrongARM latch. The final value
        is the mean of the last 32 periods.
      - wake bench, rows wake_latch and wake_latch_spread (the charge of the 32
-       late periods within 0.3 %). The wake bench on the schematic reads 0.46 % at
-       tt and 1.28 % at ff_hot, listed as a miss. In a plain ngspice run of the comparator schematic alone at
-       tt, not kept as a testbench, a 0.3 V peak-to-peak differential
-       sine at its input moved the charge per period by 3.3 %, so the charge
-       still follows the input, though no longer the decision. Its cause
-       inside the comparator is not found yet.
+       late periods within 0.3 %). The first landing read 0.46 % at tt and
+       1.28 % at ff_hot. With the StrongARM moved to vdd_dig and the preamp
+       tail cascoded (review of the first landing below) it reads 0.21 % at tt,
+       0.15 % at ss_cold and 0.23 % at ff_hot.
    * - A rectangular demodulation of 2048 clocks leaks shaped quantization
        noise into the f_HD bin (10 % rms error).
      - high
@@ -65,13 +63,13 @@ First review
      - medium
      - Mixer gain 0.2 and integrator scaling for 0.87 of the range.
      - Integrator scaling chosen by the loop simulation of the integrator
-       design. The model run and the transistor run at ss_cold with 10 uA DC
-       are not done yet.
+       design. The transistor runs at ss_cold with +-10 uA DC are recorded
+       (overload runs, below). The model run is not built yet.
    * - TIA phase margin at Rs = 1 kOhm and ss_cold with a GBW of 16 MHz.
      - medium
      - GBW at least 18 MHz at ss_cold, input pair in strong inversion.
-     - tia_loop bench at every corner with rs = 1000, 3300 and 10000 on the
-       schematic. The extracted core is not drawn yet.
+     - tia_loop bench at every corner with rs = 1000, 3300 and 10000, on the
+       extracted tia_opamp and tia_feedback, and at the four crossings.
    * - The sequencer could start counting before the front end has woken.
      - medium
      - WAKE state ignores start for 128 clocks after rst_n rises, and rst_n is
@@ -97,7 +95,8 @@ Second review
      - Once the core is drawn, the wake, selftest and tia_loop benches take
        the extracted tia_opamp, tia_feedback and mixer of the same build and
        fail if one is missing.
-     - Not built yet: the layout. Listed in the pending list.
+     - The three blocks are drawn, and giamix.toml has their layout keys, so
+       every bench that includes them simulates the extracted netlists.
    * - In power-down lo and lob are both low, so with one drive per gate every
        PMOS device conducts and joins VCM to WE through Rf.
      - high
@@ -207,3 +206,17 @@ signoff row or the run outside CI that now covers it.
        bench plan passes at the 1601st with one bin of guard); the post step
        of the impedance bench refuses a plan that fails either check.
        Failure note *Impedance testbench plan with LO off the bin grid*.
+   * - No bench ran a tone through the whole transistor chain. The first
+       landing read 76.2 dB at tt and 74.1 dB at ff_hot against about 83 dB
+       for the ideal loop.
+     - high
+     - The pin-loaded DAC drive is fixed (separate buffers). The remaining
+       floor is flat in band and not made by the simulator's tolerances; its
+       cause is not found yet.
+     - tone runs at tt and ff_hot outside CI (``make tone``): 75.8 and 75.2
+       dB. Listed in the pending list as tone_floor.
+   * - 10 uA DC with lo running at ss_cold was never run on transistors.
+     - medium
+     - No change needed: the loop stays stable.
+     - overload runs outside CI (``make overload``): x1 at 0.30 V and x2 at
+       0.23 V per side, ratio error 0.81 and 1.33 %.

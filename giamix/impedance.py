@@ -13,18 +13,23 @@ HIGH_ORDER = 1601
 PLAN_KEYS = ("f_low", "f_high", "f_down", "excitation", "sample", "lead_in", "record")
 
 
-def read_plan(deck_path):
-    """The bench's frequency plan from its .param lines."""
+def read_params(deck_path, keys):
+    """The named values of a deck's .param lines; every key must be there."""
     values = {}
     with open(deck_path) as handle:
         for line in handle:
             if line.lower().startswith(".param"):
                 for name, value in re.findall(r"(\w+)\s*=\s*([-+0-9.eE]+)(?=\s|$)", line):
                     values[name.lower()] = float(value)
-    missing = [key for key in PLAN_KEYS if key not in values]
+    missing = [key for key in keys if key not in values]
     if missing:
         raise ValueError(f"{deck_path}: no .param for {', '.join(missing)}")
     return values
+
+
+def read_plan(deck_path):
+    """The bench's frequency plan from its .param lines."""
+    return read_params(deck_path, PLAN_KEYS)
 
 
 def read_dout(path, threshold):

@@ -1,7 +1,6 @@
 """SNDR, HD2 and HD3 of a tone in the modulator bitstream."""
 
 import os
-import re
 import sys
 
 import numpy as np
@@ -14,16 +13,7 @@ LOBE = 2    # Hann main lobe, bins either side of a coherent tone
 
 def read_tone_plan(deck_path):
     """tone_bin, lead_in, record and band from the deck's .param lines."""
-    values = {}
-    with open(deck_path) as handle:
-        for line in handle:
-            if line.lower().startswith(".param"):
-                for name, value in re.findall(r"(\w+)\s*=\s*([-+0-9.eE]+)(?=\s|$)", line):
-                    values[name.lower()] = float(value)
-    missing = [key for key in TONE_KEYS if key not in values]
-    if missing:
-        raise ValueError(f"{deck_path}: no .param for {', '.join(missing)}")
-    return values
+    return impedance.read_params(deck_path, TONE_KEYS)
 
 
 def figures(levels, tone_bin, band_bins):

@@ -44,12 +44,39 @@ The CI run leaves its own record in `build/signoff/giamix/report.json`.
 
 | row | limit | figure | worst corner | source |
 | --- | --- | --- | --- | --- |
-@@ROWS@@
+| active_current | at most 3.0 mA | 1.56 mA | tt only | active, extracted core |
+| powerdown_current | at most 2 uA | 0.19 uA | ff_hot only | powerdown, extracted core |
+| powerdown_electrode_current (own) | at most 100 nA | 7.2 nA | ff_hot only | powerdown, extracted core |
+| wake_tia | within 1 % | 0.0026 % | ss_cold | wake, extracted core |
+| wake_int1 | within 1 % | -0.0021 % | tt | wake, extracted core |
+| wake_int2 | within 1 % | 0.0011 % | ff_hot | wake, extracted core |
+| wake_latch | within 1 % | 0.0088 % | tt | wake, extracted core |
+| wake_latch_spread (own) | at most 0.3 % | 0.23 % | ff_hot | wake, extracted core |
+| selftest_count, lo high and lo low | within 5 counts | -1.28 counts | ss_cold | selftest, extracted core |
+| selftest_count_difference (own) | within 3 counts | 1.36 counts | ff_hot | selftest, extracted core |
+| selftest_running_lo (own) | within 5 counts | -0.6 counts | ss_cold, ff_hot | selftest, extracted core |
+| tia_phase_margin, rs 1k to 10k, 0 and +-10 uA | at least 55 deg | 67.1 deg | ff_hot | tia_loop, extracted tia_opamp and tia_feedback |
+| tia_no_electrode_phase_margin (own) | at least 45 deg | 50.8 deg | ff_hot | tia_loop, extracted tia_opamp and tia_feedback |
+| int1 / int2 phase margin | at least 55 deg | 92.0 / 95.9 deg | ff_hot | int_loop, extracted TIA core and mixer |
+| int1 / int2 common-mode phase margin | at least 45 deg | 67.3 / 65.8 deg | ff_hot | int_loop, extracted TIA core and mixer |
+| bias_startup, 1 us and 1 ms ramps | within 1 % | 0.0004 % | tt | startup, schematic (bias alone) |
+| full_scale_we_kick (own) | at most 10 mV | 2.63 mV | ff_hot | full_scale, extracted core |
+| full_scale_we_shift (own) | at most 1 mV | 0.086 mV | tt | full_scale, extracted core |
+| feedback_ratio_mismatch (own), 30 samples | within 1 % | -0.54 % | every corner | dc_mismatch, extracted tia_feedback |
+| function_typical | within 2 % | 0.59 % | tt only | impedance, extracted core |
+| function | within 2 % | 1.62 % (0.74 % at tt, 1.21 % at ff_hot) | ss_cold | impedance, extracted core |
 
 The model, the mismatch self-test on the model, the model's agreement with the transistors and
 the sequencer flow are not built yet. They stand in `signoff/pending` with every other open item.
 
-@@IMPEDANCE@@
+The impedance run at tt read a DC current of 2.006 uA (2.0 uA applied), |Z(f_L)| = 21968 ohm
+and |Z(f_H)| = 22129 ohm on the 22 kOhm sample, with the plan of the Testbenches section. At
+ss_cold and ff_hot |Z| moves with the sheet resistance of Rf (-8.4 % and +13.7 %), which is why
+the absolute row is judged at tt only, while the ratio of the two impedances stays within
+1.7 %. Over the measured record the first integrator's state stays within 0.22 V per side and
+the second's within 0.08 V at tt. The impedance run took about 10 minutes of one core at tt
+when the machine was lightly loaded, and 20 to 30 minutes with eight runs side by side. CI
+time is therefore judged on the whole `.ci/run`, which prints its wall time on its last line.
 
 ![Spectrum of the impedance bitstream](doc/figures/impedance_spectrum.png)
 
