@@ -58,7 +58,7 @@ tone: build
 plots: build
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 	PYTHONPATH=. $(PYTHON) tools/plot_spectrum.py build/signoff/giamix/spec/impedance/tt \
-		--label "impedance bench, tt, schematic, signoff run" --out doc/figures/impedance_spectrum.png
+		--label "impedance bench, tt, extracted core, signoff run" --out doc/figures/impedance_spectrum.png
 
 clean:
 	rm -rf build

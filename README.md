@@ -80,8 +80,10 @@ time is therefore judged on the whole `.ci/run`, which prints its wall time on i
 
 ![Spectrum of the impedance bitstream](doc/figures/impedance_spectrum.png)
 
-The spectrum figure is from the first landing's plan (f_L 30 kHz, f_H 240 kHz) and has not been
-redrawn for the plan above.
+The figure is the spectrum of the measured 2048-clock record of that tt run (Hann window,
+extracted core, `signoff sim`), drawn by `tools/plot_spectrum.py`. The f_L and f_HD tones stand
+in the grey 40 kHz band and the shaped noise rises above it. `make plots` draws the same figure
+from the tt run of the last whole `signoff run`.
 
 ### Drawn core
 
