@@ -93,8 +93,31 @@ We checked whether the simulator made that floor. The same testbench with a 2048
 with bypass off and reltol = 1e-4. The floor of bins 5 to 16 was -89.0 and -87.2 dB a bin, so
 the tolerances do not make it.
 
-Its cause is not found yet. The candidates that remain are the first integrator op-amp's
-response to the DAC steps (its virtual ground moves with each transition, by an amount that
-depends on the data), the 0.13 ns difference between the rising and falling clk-to-DAC delays
-that the active testbench prints (1.20 and 1.07 ns at tt), and the comparator. Each needs a tone
-run of about 45 minutes to test, and the item stays open in ``signoff/pending`` as tone_floor.
+Two of the suspects were then tried with a 4096-clock record (tone on bin 5, 12.5 kHz) at tt,
+each on a copy of the circuits under ``build/`` that was not kept in the project:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant of the circuits
+     - SNDR
+     - HD2
+     - HD3
+   * - as drawn (reference for this record)
+     - 77.9 dB
+     - -79.9 dBc
+     - -79.4 dBc
+   * - DAC driver with every device three times wider (edges about three times faster)
+     - 76.9 dB
+     - -80.4 dBc
+     - -79.3 dBc
+   * - integrator op-amps at twice the current (gm and GBW doubled)
+     - 75.6 dB
+     - -78.4 dBc
+     - -77.7 dBc
+
+Neither change helped, and the spread of 1 to 2 dB between runs of one circuit is as large as the
+changes, so single runs of this length cannot rank small effects. The reference inverters' edge
+speed and the integrators' gain and bandwidth are therefore not what limits the floor. The
+comparator, whose regeneration time and so the DAC edge time depend on the size of its input,
+is the suspect that remains untested. The item stays open in ``signoff/pending`` as tone_floor.
