@@ -76,7 +76,9 @@ the absolute row is judged at tt only, while the ratio of the two impedances sta
 1.7 %. Over the measured record the first integrator's state stays within 0.22 V per side and
 the second's within 0.08 V at tt. The impedance run took about 10 minutes of one core at tt
 when the machine was lightly loaded, and 20 to 30 minutes with eight runs side by side. CI
-time is therefore judged on the whole `.ci/run`, which prints its wall time on its last line.
+time is therefore judged on the whole `.ci/run`, which prints its wall time on its last line:
+2272 s (38 minutes) for one run on a clean clone on this 8-core machine, every figure of which
+agreed with the table above.
 
 ![Spectrum of the impedance bitstream](doc/figures/impedance_spectrum.png)
 
