@@ -86,7 +86,6 @@ set tia_offset_mv = "$&tia_offset_mv"
 set int1_offset_mv = "$&int1_offset_mv"
 set int2_offset_mv = "$&int2_offset_mv"
 set rtest_high = "$&rtest_high"
-set rin_pct = "$&r_inp"
 let rin_mismatch_pct = (r_inp / r_inn - 1) * 100
 let rmix_mismatch_pct = (r_mixa / r_mixb - 1) * 100
 let rdac1_mismatch_pct = (r_dacp / r_dacn - 1) * 100

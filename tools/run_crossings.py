@@ -28,15 +28,15 @@ def main():
     args = parser.parse_args()
     os.makedirs(args.out, exist_ok=True)
     jobs = [(bench, corner) for bench in args.bench or BENCHES for corner in CORNERS]
-    failed = 0
     with concurrent.futures.ThreadPoolExecutor(args.workers) as pool:
         results = list(pool.map(lambda job: run(*job, args.out), jobs))
     name = "summary.txt" if not args.bench else "summary_" + "_".join(args.bench) + ".txt"
+    text = "".join(f"## {bench} at {corner} (exit {code})\n" + "\n".join(lines) + "\n\n"
+                   for bench, corner, code, lines in results)
+    failed = sum(code != 0 for _, _, code, _ in results)
     with open(os.path.join(args.out, name), "w") as summary:
-        for bench, corner, code, lines in results:
-            failed += code != 0
-            summary.write(f"## {bench} at {corner} (exit {code})\n" + "\n".join(lines) + "\n\n")
-    print(open(os.path.join(args.out, name)).read())
+        summary.write(text)
+    print(text)
     if failed:
         raise SystemExit(f"{failed} of {len(jobs)} runs failed")
 
