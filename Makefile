@@ -2,12 +2,12 @@ CONFIG := signoff/giamix.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all build layout impedance test signoff bench dev crossings overload tone plots clean
+.PHONY: all build model layout impedance test signoff bench dev flow crossings overload tone plots clean
 
 all: build
 
 # BUILD
-build: build/sim/selftest_cosim.vvp build/python.stamp layout
+build: build/sim/selftest_cosim.vvp build/python.stamp build/model/giamix_model layout
 
 build/python.stamp: pyproject.toml
 	mkdir -p build
@@ -17,6 +17,17 @@ build/python.stamp: pyproject.toml
 build/sim/selftest_cosim.vvp: benches/selftest_cosim.sv rtl/sequencer.sv
 	mkdir -p build/sim
 	iverilog -g2012 -o $@ $^
+
+# MODEL
+MODEL_SOURCES := model/param_file.sv rtl/sequencer.sv model/giamix_model.sv model/model_run.sv
+
+model: build/model/giamix_model
+
+build/model/giamix_model: $(MODEL_SOURCES)
+	mkdir -p build/model
+	verilator --binary -O3 --top-module model_run -Wno-fatal -Mdir build/model/obj \
+		-CFLAGS -O2 -MAKEFLAGS OPT_FAST=-O2 -o giamix_model $(MODEL_SOURCES)
+	cp build/model/obj/giamix_model $@
 
 # LAYOUT
 # The drawn core is rebuilt from its script every time; GDS is never committed.
@@ -40,6 +51,10 @@ bench: build
 
 dev:
 	signoff sim benches/dev.toml $(BENCH) --corner $(CORNER)
+
+# SEQUENCER FLOW
+flow:
+	flow/sequencer/run.sh build/flow
 
 # OUTSIDE CI
 # Results of these runs are recorded in doc/crossings.rst and doc/long_runs.rst.

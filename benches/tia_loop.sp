@@ -98,6 +98,9 @@ foreach case 0 1 2 3
   meas ac dc_gain_db find loop_db at=10
   let pm = 180 + loop_deg_cross
   let f_cross_mhz = f_cross/1e6
+  if $case = 0
+    wrdata loop_gain.txt loop_db loop_deg
+  end
   if $case = 3
     echo "pm_no_electrode_deg = $&pm"
   else
