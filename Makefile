@@ -2,7 +2,7 @@ CONFIG := signoff/giamix.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all build model layout impedance test signoff bench dev flow crossings overload tone plots clean
+.PHONY: all build model model-params layout impedance test signoff bench dev flow crossings overload tone plots clean
 
 all: build
 
@@ -28,6 +28,12 @@ build/model/giamix_model: $(MODEL_SOURCES)
 	verilator --binary -O3 --top-module model_run -Wno-fatal -Mdir build/model/obj \
 		-CFLAGS -O2 -MAKEFLAGS OPT_FAST=-O2 -o giamix_model $(MODEL_SOURCES)
 	cp build/model/obj/giamix_model $@
+
+# The block parameters at tt that the model's tests read are written by the model bench's own
+# characterisation, on the extracted core.
+model-params: build
+	signoff sim $(CONFIG) model --corner tt --out build/signoff/model_params
+	cp build/signoff/model_params/spec/model/tt/blocks.params tests/cases/model_tt.params
 
 # LAYOUT
 # The drawn core is rebuilt from its script every time; GDS is never committed.

@@ -214,6 +214,12 @@ module giamix_model (
     return y;
   endfunction
 
+  function automatic real max3(real a, real b, real c);
+    real largest;
+    largest = a > b ? a : b;
+    return largest > c ? largest : c;
+  endfunction
+
   // EDGES INSIDE A STEP
   // Square edges of frequency f in (t_start, t_end), shifted by delay, at half-period phases.
   real edges [$];
@@ -384,6 +390,10 @@ module giamix_model (
     noise_state = longint'(get(run, "seed", run_path)) * 64'd2654435761 + 64'd88172645463325252;
 
     if (substeps < 1) $fatal(1, "%s: substeps must be at least 1", run_path);
+
+    // Runge-Kutta stays accurate while the fastest op-amp pole moves less than half a radian
+    // in one substep.
+    while (substeps * 0.5 < h * max3(tia_w, int1_w, int2_w)) substeps++;
     if (rf <= 0 || cf <= 0 || c1 <= 0 || c2 <= 0 || tia_gain <= 0 || int1_gain <= 0 || int2_gain <= 0)
       $fatal(1, "%s: a resistor, capacitor or gain is not positive", block_path);
     if (exc_shape != 1 && exc_shape != 2) $fatal(1, "%s: excitation_shape is 1 (square) or 2 (sine)", run_path);
@@ -464,6 +474,7 @@ module giamix_model (
       edge_n = 0;
     end
 
+    if (s.vt != s.vt || s.x1 != s.x1 || s.x2 != s.x2) $fatal(1, "state is not a number at step %0d", step_count);
     if ((s.vt < 0 ? -s.vt : s.vt) > peak_vt) peak_vt = s.vt < 0 ? -s.vt : s.vt;
     if ((s.x1 < 0 ? -s.x1 : s.x1) > peak_x1) peak_x1 = s.x1 < 0 ? -s.x1 : s.x1;
     if ((s.x2 < 0 ? -s.x2 : s.x2) > peak_x2) peak_x2 = s.x2 < 0 ? -s.x2 : s.x2;
