@@ -37,6 +37,7 @@ NOISE_CHECK_HZ = (3e3, 10e3, 30e3, 100e3, 300e3, 1e6, 3e6)
 PRESET_V = 0.1              # input of the clocks that set the previous decision
 THRESHOLD_BRACKET = (-30e-3, 30e-3)     # wide enough for a mismatch sample of latch and preamp
 THRESHOLD_RESOLUTION = 2e-6
+THRESHOLD_POINTS = 1          # one input a search in each run: a run costs less than the decisions it holds
 INPUT_CHANGE = 55e-9        # after each rising clk edge, once the latch has reset
 GRID_STEP = 50e-12
 GRID_START = 0.3e-9         # after the clk pin edge starts
@@ -298,25 +299,37 @@ def lo_edge_timing(t, lo, lon, lop, lobn, lobp, half, edge_time, rising, window)
     return on - off, (on + off) / 2 - pin
 
 
-def bisect_thresholds(decide, brackets, resolution):
+def bisect_thresholds(decide, brackets, resolution, points=1):
     """Inputs at which several decisions turn from 0 to 1, searched in step.
 
-    decide takes one input for each search and returns their decisions (True for 1). Every bracket
-    (low, high) must hold its threshold: a search that never sees both decisions fails. Returns
-    the final brackets, each no wider than resolution.
+    Each round tries points inputs spread evenly inside every bracket. decide takes the inputs
+    of all searches in one list, search after search, and returns their decisions (True for 1).
+    Every bracket (low, high) must hold its threshold: a search that never sees both decisions
+    fails. Returns the final brackets, each no wider than resolution.
     """
     brackets = [list(bracket) for bracket in brackets]
     seen = [[False, False] for _ in brackets]
     while any(high - low > resolution for low, high in brackets):
-        middles = [(low + high) / 2 for low, high in brackets]
-        decisions = decide(middles)
-        if len(decisions) != len(brackets):
-            raise ValueError(f"{len(decisions)} decisions for {len(brackets)} searches")
-        for bracket, flags, middle, decision in zip(brackets, seen, middles, decisions):
+        tried = [[low + (high - low) * (index + 1) / (points + 1) for index in range(points)]
+                 for low, high in brackets]
+        decisions = decide([value for values in tried for value in values])
+        if len(decisions) != len(brackets) * points:
+            raise ValueError(f"{len(decisions)} decisions for {len(brackets) * points} inputs")
+        for search, (bracket, flags, values) in enumerate(zip(brackets, seen, tried)):
             if bracket[1] - bracket[0] <= resolution:
                 continue
-            bracket[1 if decision else 0] = middle
-            flags[1 if decision else 0] = True
+            ones = [value for value, decision in zip(values, decisions[search * points:(search + 1) * points])
+                    if decision]
+            zeros = [value for value, decision in zip(values, decisions[search * points:(search + 1) * points])
+                     if not decision]
+            if ones:
+                bracket[1] = min(ones)
+                flags[1] = True
+            if zeros:
+                below = [value for value in zeros if value < bracket[1]]
+                if below:
+                    bracket[0] = max(below)
+                flags[0] = True
     for bracket, flags in zip(brackets, seen):
         if not all(flags):
             raise ValueError(f"the threshold lies outside the bracket, ending at "
@@ -732,14 +745,16 @@ cw_dac2n dac2n 0 40f
 
 
 def decision_deck(header, netlist, after_one, after_zero):
-    """Four clocks: a large 1, the test after a 1, a large 0, the test after a 0."""
-    edges = clock_edges(4)
+    """For each pair of tests: a large 1, the test after a 1, a large 0, the test after a 0."""
+    values = []
+    for one, zero in zip(after_one, after_zero):
+        values += [PRESET_V, one, -PRESET_V, zero]
+    edges = clock_edges(len(values))
     stop = edges[-1] + CLOCK_PERIOD - 2e-9
-    values = [PRESET_V, after_one, -PRESET_V, after_zero]
     return deck_head("* Giamix block parameters, comparator decisions", header, netlist) + \
         COMPARATOR_FIXTURE + "\n* CLOCK AND INPUTS\n" + clock_source("vclk", "clk_pin", edges, stop) + \
         input_source(values, edges) + STEP_GRID_NOTE + \
-        step_grid("grid", [edges[1], edges[3]], GRID_START, GRID_SPAN, GRID_STEP) + f"""
+        step_grid("grid", edges[1::2], GRID_START, GRID_SPAN, GRID_STEP) + f"""
 .control
 set num_threads=1
 set wr_singlescale
@@ -948,20 +963,20 @@ def tia_noise(path, rf, cf, temperature):
 
 
 def decide(work_dir, header, netlist, vdd, values, step):
-    """Decisions (True for dout 1) after a 1 and after a 0, for the two inputs of values."""
+    """Decisions (True for dout 1) for the inputs after a 1 (first half of values) and after a 0."""
     folder = os.path.join(work_dir, "decisions")
     os.makedirs(folder, exist_ok=True)
     name = f"decision_{step:02d}"
-    run_deck(decision_deck(header, netlist, values[0], values[1]), folder, name)
+    half = len(values) // 2
+    run_deck(decision_deck(header, netlist, values[:half], values[half:]), folder, name)
     table = read_table(os.path.join(folder, "decisions.txt"), ["v(dout)"])
     os.replace(os.path.join(folder, "decisions.txt"), os.path.join(folder, f"{name}.txt"))
-    edges = clock_edges(4)
+    edges = clock_edges(4 * half)
     bits = [bool(np.interp(edge + CLOCK_PERIOD - 3e-9, table["scale"], table["v(dout)"]) > vdd / 2)
             for edge in edges]
-    if bits[0] is not True or bits[2] is not False:
-        raise ValueError(f"{name}: a {PRESET_V:g} V input gave {int(bits[0])} and -{PRESET_V:g} V gave "
-                         f"{int(bits[2])}, 1 and 0 expected")
-    return [bits[1], bits[3]]
+    if not all(bits[0::4]) or any(bits[2::4]):
+        raise ValueError(f"{name}: a {PRESET_V:g} V input did not give 1 or -{PRESET_V:g} V did not give 0")
+    return bits[1::4] + bits[3::4]
 
 
 def comparator_figures(work_dir, header, netlist, vdd):
@@ -969,7 +984,7 @@ def comparator_figures(work_dir, header, netlist, vdd):
     steps = itertools.count()
     after_one, after_zero = bisect_thresholds(
         lambda values: decide(work_dir, header, netlist, vdd, values, next(steps)),
-        [THRESHOLD_BRACKET, THRESHOLD_BRACKET], THRESHOLD_RESOLUTION)
+        [THRESHOLD_BRACKET, THRESHOLD_BRACKET], THRESHOLD_RESOLUTION, THRESHOLD_POINTS)
     return threshold_figures(after_one, after_zero), sum(after_one) / 2, sum(after_zero) / 2
 
 

@@ -219,6 +219,22 @@ def test_bisection_finds_both_thresholds(after_one, after_zero):
     assert figures["comparator_hysteresis_resolution_v"] <= 2e-6
 
 
+@pytest.mark.parametrize("after_one, after_zero", [(4.3e-3, -7.1e-3), (-7.1e-3, 4.3e-3)])
+def test_search_with_several_inputs_a_run(after_one, after_zero):
+    calls = []
+
+    def decide(values):
+        calls.append(values)
+        assert len(values) == 14
+        return [value > after_one for value in values[:7]] + [value > after_zero for value in values[7:]]
+
+    brackets = blocks.bisect_thresholds(decide, [(-30e-3, 30e-3), (-30e-3, 30e-3)], 2e-6, points=7)
+    for (low, high), threshold in zip(brackets, (after_one, after_zero)):
+        assert low <= threshold <= high
+        assert high - low <= 2e-6
+    assert len(calls) == 5
+
+
 def test_bisection_fails_outside_its_bracket():
     with pytest.raises(ValueError):
         blocks.bisect_thresholds(lambda values: [value > 2e-3 for value in values],

@@ -69,6 +69,38 @@ def level_sweep(params, work_dir, out_csv):
     np.savetxt(out_csv, rows, delimiter=",", header="level_dbfs,sndr_db,x1_peak_v,x2_peak_v", comments="")
 
 
+def z_sweep(params, work_dir, out_csv):
+    """|Z| at f_L and f_H against the sample, with the gains of the parameters themselves.
+
+    The excitation is cut below 10 mV where 10 mV would pass more than 2 uA, and the DC offset is
+    left out, so that the small samples stay inside full scale.
+    """
+    rows = []
+    f_low, f_high, f_down = model.PLAN["f_low"], model.PLAN["f_high"], model.PLAN["f_down"]
+    lo = f_high + f_down
+    dac = (params["vrefp_v"] - params["vrefn_v"]) / (params["rdac1_p_ohm"] + params["dac_ron_ohm"])
+    for sample in (1e3, 2.2e3, 4.7e3, 10e3, 22e3, 47e3, 100e3, 220e3):
+        amplitude = min(model.EXCITATION_V, 2e-6 * sample)
+        stimulus = {"clocks": model.Z_LEAD_IN + 65536, "sample_rs_ohm": sample,
+                    "excitation_low_v": amplitude, "f_low_hz": f_low,
+                    "excitation_high_v": amplitude, "f_high_hz": f_high, "lo_hz": lo, "noise": 1}
+        bits, _ = model.run(params, stimulus, work_dir, "z_sweep")
+        tones = lockin.measure(bits, params["clock_hz"], model.Z_LEAD_IN, 65536, [f_low, f_down])
+        fundamental = 4 / math.pi * amplitude
+
+        def zf(frequency):
+            return abs(params["rf_ohm"] / (1 + 2j * math.pi * frequency * params["rf_ohm"] * params["cf_f"]))
+
+        direct = zf(f_low) / params["rin_p_ohm"] / dac
+        mixer = (2 / math.pi * math.cos(math.pi * lo * params["lo_dead_time_s"]) * zf(f_high)
+                 / (params["rmix_a_ohm"] + params["mixer_ron_ohm"]) / dac)
+        z_low = fundamental / (abs(tones[f_low]) / direct)
+        z_high = fundamental / (abs(tones[f_down]) / mixer)
+        rows.append((sample, (z_low / sample - 1) * 100, (z_high / sample - 1) * 100))
+        print(f"{sample:8.0f} ohm: |Z(f_L)| error {rows[-1][1]:+.2f} %, |Z(f_H)| error {rows[-1][2]:+.2f} %")
+    np.savetxt(out_csv, rows, delimiter=",", header="sample_ohm,zl_error_pct,zh_error_pct", comments="")
+
+
 def tone_runs(params, work_dir):
     result = model.sndr(params, work_dir, noise=False, name="tone_run", **TONE_RUN)
     print(f"transistor tone-run settings, no noise: SNDR {result['sndr_db']:.1f} dB, "
@@ -79,7 +111,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("params", help="model parameter file written by the model bench")
     parser.add_argument("--out", default="build/model_runs")
-    parser.add_argument("--runs", default="tone,edges,lo_phase,overload,levels")
+    parser.add_argument("--runs", default="tone,edges,lo_phase,overload,z_sweep,levels")
     args = parser.parse_args()
     params = read_params(args.params)
     work_dir = pathlib.Path(args.out)
@@ -94,6 +126,8 @@ def main():
         lo_phase_sweep(params, work_dir)
     if "overload" in runs:
         overload(params, work_dir)
+    if "z_sweep" in runs:
+        z_sweep(params, work_dir, work_dir / "z_sweep.csv")
     if "levels" in runs:
         level_sweep(params, work_dir, work_dir / "sndr_levels.csv")
 
