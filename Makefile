@@ -2,7 +2,7 @@ CONFIG := signoff/giamix.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all build model model-params layout impedance test signoff bench dev flow crossings overload tone plots clean
+.PHONY: all build model model-params layout impedance test signoff bench dev flow crossings overload tone plots datasheet-plots clean
 
 all: build
 
@@ -74,6 +74,24 @@ overload: build
 tone: build
 	signoff sim benches/dev.toml tone --corner tt --out build/signoff/tone_tt
 	signoff sim benches/dev.toml tone --corner ff_hot --out build/signoff/tone_ff_hot
+
+# The datasheet's plots are drawn from the last whole signoff run: the model runs take the
+# parameters that its model bench wrote at each corner.
+RUN := build/signoff/giamix/spec
+datasheet-plots: build
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	for corner in tt ss_cold ff_hot; do \
+		$(PYTHON) tools/model_runs.py $(RUN)/model/$$corner/model.params --out build/model_runs/$$corner || exit 1; \
+	done
+	$(PYTHON) tools/plot_datasheet.py sndr_levels build/model_runs --out doc/figures/sndr_levels.png \
+		--label "model: tools/model_runs.py with the parameters of each corner's model bench, TIA noise from .noise, seed 1"
+	$(PYTHON) tools/plot_datasheet.py z_error build/model_runs --out doc/figures/z_error.png \
+		--label "model: tools/model_runs.py, resistive samples, 10 mV squares (2 uA peak below 5 kOhm), gains of the same parameters, seed 1"
+	$(PYTHON) tools/plot_datasheet.py selftest_spread $(RUN)/values.csv --out doc/figures/selftest_mismatch.png \
+		--label "model: selftest_mismatch bench of a whole signoff run, 30 samples a corner, lo high and lo low"
+	$(PYTHON) tools/plot_datasheet.py tia_loop $(RUN)/tia_loop/tt_rs_1000 $(RUN)/tia_loop/ss_cold_rs_1000 \
+		$(RUN)/tia_loop/ff_hot_rs_1000 --out doc/figures/tia_loop.png \
+		--label "extracted tia_opamp and tia_feedback: tia_loop bench of a whole signoff run, Rs 1 kOhm, Cdl 180 pF, Rct 100 kOhm, zero current"
 
 # The spectrum is drawn from the impedance run at tt of the last whole signoff run.
 plots: build

@@ -1,7 +1,12 @@
-Giamix self-test with the sequencer RTL in d_cosim, lo held high, then low, then running
+Giamix self-test with the sequencer RTL in d_cosim, one run with lo held high, held low or running
 .include circuits/giamix.spice
 .include benches/common/supplies.spice
 .include benches/common/pin_driver.spice
+
+* LO CASE
+* lo_case 0 holds lo high, 1 holds it low and 2 runs it at 260 kHz. The selftest command runs the
+* three cases side by side.
+.param lo_case=0
 
 * CHIP
 * No electrode: WE sees only the TIA and the test switch.
@@ -11,22 +16,20 @@ cdout dout 0 0.5p
 
 * CONTROL
 * pd falls at 1 us and rst_n follows it. start rises one clock later, inside WAKE, and is held
-* past the end of WAKE. The second and third runs start on short pulses.
+* past the end of WAKE, so the test begins when WAKE ends.
 .param tclk={1/10.24e6}
 .param trel=1u
 vpd pd_src 0 pwl(0 {vdd} {trel} {vdd} {trel+2n} 0)
 rpd pd_src pd 50
 vrst rst_n 0 pwl(0 0 {trel} 0 {trel+2n} {vdd})
-vstart start 0 pwl(0 0 {trel+tclk} 0 {trel+tclk+2n} {vdd} 15u {vdd} 15.002u 0
-+ 44u 0 44.002u {vdd} 44.5u {vdd} 44.502u 0 74u 0 74.002u {vdd} 74.5u {vdd} 74.502u 0)
+vstart start 0 pwl(0 0 {trel+tclk} 0 {trel+tclk+2n} {vdd} 15u {vdd} 15.002u 0)
 
 * LO
-* High for the first run, low for the second, then running at 260 kHz for the third.
 .param tlo={1/260e3}
-vlo lo_src 0 pwl(0 {vdd} 43u {vdd} 43.002u 0 73u 0 73.002u {vdd} {73u+tlo/2} {vdd} {73.002u+tlo/2} 0
-+ {73u+tlo} 0 {73.002u+tlo} {vdd} r=73u)
+.param lo_static={lo_case == 0 ? vdd : 0}
+vlo lo_src 0 pulse({lo_static} {lo_case == 2 ? vdd : lo_static} 0 2n 2n {tlo/2-2n} {tlo})
 rlo lo_src lo 50
-vlohigh lo_high 0 pwl(0 {vdd} 43u {vdd} 43.002u 0)
+vlohigh lo_high 0 {lo_case == 0 ? vdd : 0}
 
 * SEQUENCER
 aadc [clk rst_n start dout lo_high] [d_clk d_rst d_start d_bit d_lohigh] to_digital
@@ -48,28 +51,12 @@ bcount count 0 v=(v(a0)+2*v(a1)+4*v(a2)+8*v(a3)+16*v(a4)+32*v(a5)+64*v(a6)+128*v
 .control
 set num_threads=1
 save done count
-tran 5n 104u
+tran 5n 44u
 
-* Predictions from the drawn resistors: 49.92 with lo high, 33.28 with lo low, 41.6 running
-meas tran done_high when v(done)=0.9 rise=1
-meas tran done_low when v(done)=0.9 rise=2
-meas tran done_running when v(done)=0.9 rise=3
-let read_high = done_high + 200n
-meas tran count_high find v(count) at=$&read_high
-let read_low = done_low + 200n
-meas tran count_low find v(count) at=$&read_low
-let read_running = done_running + 200n
-meas tran count_running find v(count) at=$&read_running
-let error_high = count_high - 49.92
-let error_low = count_low - 33.28
-let error_running = count_running - 41.6
-echo "count_error = $&error_high"
-echo "count_error = $&error_low"
-echo "count_running_error = $&error_running"
-
-* The difference of the two runs catches a stuck-open gate on the vcm side, which moves each
-* run by only 2.7 counts but the difference by 5.2.
-let difference_error = (count_high - count_low) - (49.92 - 33.28)
-echo "count_difference_error = $&difference_error"
+* The test ends about 42 us after pd is released; the count is read 200 ns after done rises.
+meas tran done_at when v(done)=0.9 rise=1
+let read_at = done_at + 200n
+meas tran count_value find v(count) at=$&read_at
+echo "count = $&count_value"
 .endc
 .end

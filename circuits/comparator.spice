@@ -67,57 +67,17 @@ xsb2p qb_int q_int sb vdd_dig sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16
 xsb1n qb_int set_a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to the q side
 xsb2n qb_int q_int vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to the q side
 
-* DAC RETIMING
-* The latch takes longer to decide a small input (about 0.1 ns more for 0.1 mV than for 100 mV
-* at tt, 0.33 ns at ss_cold), and a DAC edge that follows the decision carries that spread into
-* the loop as timing error. Each side is therefore passed through a latch that opens on a copy of
-* the clock delayed by five slow inverters and a fast one, longer than a decision at every corner, so the DAC
-* edges follow the delayed clock instead.
-xd1p cd1 clk vdd_dig vdd_dig sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ delay stage, long channel for about 0.25 ns at tt
-xd1n cd1 clk vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ delay stage
-xd2p cd2 cd1 vdd_dig vdd_dig sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ delay stage
-xd2n cd2 cd1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ delay stage
-xd3p cd3 cd2 vdd_dig vdd_dig sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ delay stage
-xd3n cd3 cd2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ delay stage
-xd4p cd4 cd3 vdd_dig vdd_dig sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ delay stage
-xd4n cd4 cd3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ delay stage
-xd5p cd5 cd4 vdd_dig vdd_dig sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ delay stage
-xd5n cd5 cd4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ delay stage
-xd6p clkd cd5 vdd_dig vdd_dig sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ last stages fast, they drive the latch clocks
-xd6n clkd cd5 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ delayed clock
-xd7p clkdb clkd vdd_dig vdd_dig sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ inverted delayed clock
-xd7n clkdb clkd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inverted delayed clock
-
-* Clocked inverters, open while clkd is high, take the place of the first predriver stage. A weak
-* clocked keeper holds the node while clkd is low.
-xqa1p qa_s q_int vdd_dig vdd_dig sky130_fd_pr__pfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ data pfet, the old predriver size
-xqa2p q_x clkdb qa_s vdd_dig sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ clock pfet
-xqa2n q_x clkd qa_t vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ clock nfet
-xqa1n qa_t q_int vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ data nfet, the old predriver size
-xqa3p qa_k q_x vdd_dig vdd_dig sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ keeper feedback inverter, weak
-xqa3n qa_k q_x vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ keeper feedback inverter, weak
-xqa4p qa_u qa_k vdd_dig vdd_dig sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ keeper, weak so the clocked inverter overrides it
-xqa5p q_x clkd qa_u vdd_dig sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ keeper on while clkd is low
-xqa5n q_x clkdb qa_v vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ keeper on while clkd is low
-xqa4n qa_v qa_k vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ keeper, weak
-xqb1p qb_s qb_int vdd_dig vdd_dig sky130_fd_pr__pfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matched to the q side
-xqb2p qb_x clkdb qb_s vdd_dig sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matched to the q side
-xqb2n qb_x clkd qb_t vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ matched to the q side
-xqb1n qb_t qb_int vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ matched to the q side
-xqb3p qb_k qb_x vdd_dig vdd_dig sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matched to the q side
-xqb3n qb_k qb_x vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matched to the q side
-xqb4p qb_u qb_k vdd_dig vdd_dig sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matched to the q side
-xqb5p qb_x clkd qb_u vdd_dig sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matched to the q side
-xqb5n qb_x clkdb qb_v vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matched to the q side
-xqb4n qb_v qb_k vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matched to the q side
-
 * DAC DRIVE BUFFERS
-* q_x and qb_x each drive one output stage, so the NRZ edges into the DAC driver do not depend on
-* the pin load.
-xqa6p qd q_x vdd_dig vdd_dig sky130_fd_pr__pfet_01v8 w=16 l=0.25 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ drives the eight DAC switch gates with edges near 0.2 ns
-xqa6n qd q_x vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ drives the eight DAC switch gates with edges near 0.2 ns
-xqb6p qbd qb_x vdd_dig vdd_dig sky130_fd_pr__pfet_01v8 w=16 l=0.25 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matched to the qd buffer
-xqb6n qbd qb_x vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to the qd buffer
+* q_int and qb_int each drive one DAC predriver and one pin predriver (the qb side's is a dummy),
+* so the NRZ edges into the DAC driver do not depend on the pin load.
+xqa1p q_x q_int vdd_dig vdd_dig sky130_fd_pr__pfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ predriver
+xqa1n q_x q_int vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ predriver
+xqa2p qd q_x vdd_dig vdd_dig sky130_fd_pr__pfet_01v8 w=16 l=0.25 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ drives the eight DAC switch gates with edges near 0.2 ns
+xqa2n qd q_x vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ drives the eight DAC switch gates with edges near 0.2 ns
+xqb1p qb_x qb_int vdd_dig vdd_dig sky130_fd_pr__pfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matched to the qd buffer
+xqb1n qb_x qb_int vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ matched to the qd buffer
+xqb2p qbd qb_x vdd_dig vdd_dig sky130_fd_pr__pfet_01v8 w=16 l=0.25 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matched to the qd buffer
+xqb2n qbd qb_x vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to the qd buffer
 
 * PIN BUFFER
 xda1p dout_x q_int vdd_dig vdd_dig sky130_fd_pr__pfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ same input load as the DAC predriver

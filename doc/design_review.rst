@@ -26,8 +26,9 @@ First review
        lo high. The mixer follows the static lo pin in test mode, so the test
        is run with lo high and with lo low (33.3 counts).
      - selftest bench: lo high and lo low (rows selftest_count) and lo running
-       (row selftest_running_lo), every corner. The model sweep over LO phase
-       is not built yet.
+       (row selftest_running_lo), every corner. The model's self-test with lo
+       running at 260 kHz over 16 lo phases reads 40 to 43 counts against
+       41.6 at every corner (*Real-number model*, Runs outside CI).
    * - Power-down with the electrode attached: a closed mixer pair joins VCM
        to Vt and, through Rf, to WE, so the sample draws current.
      - high
@@ -58,13 +59,17 @@ First review
      - high
      - First-integrator network halved, edges at exact times in the model,
        tone on an odd bin, budget at ff_hot.
-     - Not built yet: the model and its SNDR bench.
+     - model bench at every corner, row sndr: 77.9 dB at tt, 78.3 dB at
+       ss_cold and 77.6 dB at ff_hot against 78 dB, so the row stands in the
+       pending list. The model's own comparison of exact and rounded edges is
+       in *Real-number model*, Runs outside CI.
    * - 10 uA DC with lo running at ss_cold overloads the second integrator.
      - medium
      - Mixer gain 0.2 and integrator scaling for 0.87 of the range.
      - Integrator scaling chosen by the loop simulation of the integrator
        design. The transistor runs at ss_cold with +-10 uA DC are recorded
-       (overload runs, below). The model run is not built yet.
+       (overload runs, below), and so is the model run at ss_cold with 10 uA
+       DC and the squares (*Real-number model*, Runs outside CI).
    * - TIA phase margin at Rs = 1 kOhm and ss_cold with a GBW of 16 MHz.
      - medium
      - GBW at least 18 MHz at ss_cold, input pair in strong inversion.
@@ -215,6 +220,14 @@ signoff row or the run outside CI that now covers it.
        cause is not found yet.
      - tone runs at tt and ff_hot outside CI (``make tone``): 75.8 and 75.2
        dB. Listed in the pending list as tone_floor.
+   * - signoff runs benches side by side, so a mismatch self-test that read
+       the DC mismatch bench's output could start before that output exists.
+     - medium
+     - selftest_mismatch runs the DC mismatch deck itself, for its own sample,
+       through signoff's header and netlist, then the model's self-test with
+       those draws.
+     - selftest_mismatch bench, row selftest_count_mismatch (30 samples at
+       every corner).
    * - 10 uA DC with lo running at ss_cold was never run on transistors.
      - medium
      - No change needed: the loop stays stable.

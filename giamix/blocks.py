@@ -4,6 +4,7 @@ import itertools
 import math
 import os
 import re
+import select
 import subprocess
 import sys
 import time
@@ -28,6 +29,10 @@ NGSPICE_MINUTES = 5
 
 # OP-AMPS
 GAIN_FLOOR = 0.1            # the output range ends where the gain falls to this fraction
+SERVO_GAIN = 1000           # volts of drive for each volt of output error, before the limit
+SERVO_SPAN = 0.1            # drive limit around the rest input
+SERVO_TOLERANCE = 1e-7      # output error left in the servo equation
+SERVO_STEPS = 60
 
 # NOISE
 NOISE_AT_HZ = 10e3
@@ -84,7 +89,7 @@ class SimulationError(RuntimeError):
 ERROR_LINE = re.compile(
     r"^\s*((error|fatal)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
     r"timestep too small|no such command|is not a valid .* line|^\s*undefined parameter|"
-    r"unable to open|^\s*too (few|many) parameters", re.I)
+    r"unable to open|^\s*too (few|many) parameters|too many args|from checkvalid", re.I)
 
 
 def log_errors(text):
@@ -113,6 +118,136 @@ def run_deck(text, work_dir, name):
     if done.returncode != 0:
         raise SimulationError(f"{name}: ngspice exit code {done.returncode}")
     return log
+
+
+class Session:
+    """An ngspice process in pipe mode on one deck, driven by batches of commands.
+
+    The deck's .control block runs at start. A batch ends with an echo of a marker, and its output
+    is complete once the marker line arrives. Every batch is checked for errors, and the whole
+    exchange goes to name.log.
+    """
+
+    def __init__(self, text, work_dir, name):
+        self.name = name
+        self.count = 0
+        self.pending = b""
+        deck = os.path.join(work_dir, f"{name}.sp")
+        with open(deck, "w") as handle:
+            handle.write(text)
+        self.log = open(os.path.join(work_dir, f"{name}.log"), "w")
+        try:
+            self.process = subprocess.Popen(["ngspice", "-p", deck], cwd=work_dir, stdin=subprocess.PIPE,
+                                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        except FileNotFoundError:
+            self.log.close()
+            raise SimulationError("ngspice is not on the path") from None
+        try:
+            self.command()
+        except BaseException:
+            self.abort()
+            raise
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, value, trace):
+        if kind is None:
+            self.close()
+        else:
+            self.abort()
+
+    def command(self, *lines):
+        """Run the lines in order and return what ngspice printed for them."""
+        self.count += 1
+        marker = f"giamix_batch_{self.count}_done"
+        text = "".join(f"{line}\n" for line in lines) + f"echo {marker}\n"
+        try:
+            self.process.stdin.write(text.encode())
+            self.process.stdin.flush()
+        except (BrokenPipeError, OSError):
+            raise SimulationError(f"{self.name}: ngspice stopped early") from None
+        output = self.read_until(f"\n{marker}\n".encode())
+        errors = log_errors(output)
+        if errors:
+            raise SimulationError(f"{self.name}: {errors[0]}")
+        return output
+
+    def read_until(self, end):
+        deadline = time.monotonic() + NGSPICE_MINUTES * 60
+        stream = self.process.stdout.fileno()
+        while end not in self.pending:
+            remaining = deadline - time.monotonic()
+            if remaining <= 0:
+                raise SimulationError(f"{self.name}: a command ran over {NGSPICE_MINUTES} minutes")
+            ready, _, _ = select.select([stream], [], [], remaining)
+            if not ready:
+                continue
+            chunk = os.read(stream, 1 << 16)
+            if not chunk:
+                raise SimulationError(f"{self.name}: ngspice stopped early")
+            self.pending += chunk
+            self.log.write(chunk.decode(errors="replace"))
+        head, _, self.pending = self.pending.partition(end)
+        return head.decode(errors="replace") + "\n"
+
+    def close(self):
+        try:
+            self.process.stdin.write(b"quit\n")
+            self.process.stdin.flush()
+            rest, _ = self.process.communicate(timeout=60)
+        except (OSError, ValueError, subprocess.TimeoutExpired):
+            self.abort()
+            raise SimulationError(f"{self.name}: ngspice did not quit") from None
+        self.log.write(rest.decode(errors="replace"))
+        self.log.close()
+        if self.process.returncode != 0:
+            raise SimulationError(f"{self.name}: ngspice exit code {self.process.returncode}")
+
+    def abort(self):
+        self.process.kill()
+        try:
+            self.process.communicate(timeout=60)
+        except (OSError, ValueError, subprocess.TimeoutExpired):
+            pass
+        self.log.close()
+
+
+PWL_CHUNK = 200             # points a line, as alter refuses lines of about 900 words
+
+
+def alter_pwl(source, points):
+    """Commands that give a PWL source new points, each an already formatted 'time value' pair.
+
+    The points go in chunk by chunk through alter's bracket list and are read back from the source
+    into one vector, which the source then takes. let would read some numbers one bit away from
+    the netlist parser, and a nearly metastable decision turns that into a different delay. The
+    last command prints pwl_check, the mean of the source's values weighted by their index.
+    """
+    commands = [f"let pwl_points = vector({2 * len(points)})", "let pwl_at = 0"]
+    for start in range(0, len(points), PWL_CHUNK):
+        commands += [f"alter {source} pwl = [ {' '.join(points[start:start + PWL_CHUNK])} ]",
+                     f"let pwl_part = @{source}[pwl]",
+                     "let pwl_index = 0",
+                     "while pwl_index < length(pwl_part)",
+                     "let pwl_points[pwl_at] = pwl_part[pwl_index]",
+                     "let pwl_at = pwl_at + 1",
+                     "let pwl_index = pwl_index + 1",
+                     "end"]
+    return commands + [f"alter {source} pwl = pwl_points",
+                       f"let pwl_check = mean(@{source}[pwl] * vector(length(@{source}[pwl])))", "print pwl_check"]
+
+
+def pwl_check(points):
+    values = [float(value) for point in points for value in point.split()]
+    return sum(index * value for index, value in enumerate(values)) / len(values)
+
+
+def set_pwl(session, source, points):
+    log = session.command(*alter_pwl(source, points))
+    expected, found = pwl_check(points), printed_values(log, ["pwl_check"])["pwl_check"]
+    if not math.isclose(found, expected, rel_tol=1e-9, abs_tol=1e-18):
+        raise SimulationError(f"{session.name}: {source} took other points than those sent")
 
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -229,6 +364,43 @@ def range_end(levels, gains, reached, floor):
         raise ValueError(f"the gains {gains[-2]:.4g} and {gains[-1]:.4g} do not bracket the floor {floor:.4g}")
     ratio = math.log(inside / floor) / math.log(inside / max(outside, 1e-30))
     return levels[-2] + ratio * (reached - levels[-2])
+
+
+def servo_point(measure, target, guess, rest, sign):
+    """Drive at which a limited servo would hold an op-amp's output at target, and that output.
+
+    The servo sets drive = rest + SERVO_SPAN * tanh(u), with u = SERVO_GAIN / SERVO_SPAN * sign *
+    (output - target), where sign is +1 for an inverting amplifier and -1 for a non-inverting one.
+    measure(drive) gives the output and d output / d drive at a fixed drive. Newton steps on u
+    inside a bracket solve the servo equation. Beyond the output's reach tanh rounds to 1, so the
+    drive sits on its limit as it did under the servo.
+    """
+    scale = SERVO_SPAN / SERVO_GAIN
+    ratio = min(max((guess - rest) / SERVO_SPAN, -1 + 1e-12), 1 - 1e-12)
+    u, low, high = math.atanh(ratio), -math.inf, math.inf
+    for _ in range(SERVO_STEPS):
+        drive = rest + SERVO_SPAN * math.tanh(u)
+        output, slope = measure(drive)
+        residual = output - target - sign * scale * u
+        if abs(residual) <= SERVO_TOLERANCE:
+            return drive, output
+
+        derivative = slope * SERVO_SPAN * (1 - math.tanh(u) ** 2) - sign * scale
+        if derivative * sign >= 0:
+            raise ValueError(f"the output moves with the drive at {slope:.4g} V/V, against the servo")
+
+        # narrow the bracket, the residual falling with u when sign is +1
+        if (residual > 0) == (sign > 0):
+            low = u
+        else:
+            high = u
+        # A Newton step heads for the open side of the bracket, so only an overshoot past its other
+        # end falls back to halving, which is done on the drive because u can span decades.
+        u = u - residual / derivative
+        if not low < u < high:
+            middle = (math.tanh(low) + math.tanh(high)) / 2
+            u = math.atanh(middle) if abs(middle) < 1 else (low + high) / 2
+    raise ValueError(f"no servo point for {target:.6g} V after {SERVO_STEPS} steps")
 
 
 def open_loop(frequency, response):
@@ -414,56 +586,22 @@ def receiver(node):
             f"ad=1.16 as=1.16 pd=8.58 ps=8.58\n")
 
 
-SERVO = """
-* DC SERVO
-* Through 1 GH the servo holds the output at the target in DC only, while 1 F couples the AC
-* source to the input, so every AC run sees the loop open. tanh keeps the servo's drive within
-* 0.1 V when a target lies beyond the output's reach.
-vtarget target 0 {target}
-bservo servo 0 v = {rest} + 0.1 * tanh(1000 * ({error}) / 0.1)
-lservo servo {input} 1e9
-cservo {input} ac_in 1
-vac ac_in 0 dc 0 ac 1
+DRIVE = """
+* INPUT DRIVE
+* One source sets the input at DC and carries the AC source, so every AC run sees the loop open.
+* Its DC value is stepped until the output sits where a limited servo would have held it.
+vdrive {input} 0 dc {rest} ac 1
 """
 
-
-def range_steps(name, levels, gain, output):
-    """Targets outward from the centre, one AC point each, until the gain falls below its floor.
-
-    At the first target under the floor an operating point gives the output actually reached.
-    """
-    lines = [f"set stop_{name} = 0"]
-    for level in levels:
-        lines += [f"if $stop_{name} = 0",
-                  f"  alter vtarget dc = {level:.6g}",
-                  "  ac lin 1 1 1",
-                  f"  let g = mag({gain})",
-                  f'  echo "range {name} {level:.6g} $&g"',
-                  "  if g < $limit",
-                  f"    set stop_{name} = 1",
-                  "    op",
-                  f"    let reached = {output}",
-                  f'    echo "range_end {name} $&reached"',
-                  "  end",
-                  "end"]
-    return "\n".join(lines)
-
-
-def amplifier_control(offset, table, gain, output, levels_up, levels_down):
-    return f"""
+# With keepopinfo an AC run leaves its operating point as a plot, so one run gives the output
+# and the gain.
+SESSION_CONTROL = """
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-op
-let amp_offset = {offset}
-print amp_offset
-ac dec 10 1 1g
-wrdata amp_ac.txt {table}
-let floor = {GAIN_FLOOR} * mag({gain})[0]
-set limit = "$&floor"
-{range_steps("up", levels_up, gain, output)}
-{range_steps("down", levels_down, gain, output)}
+set numdgt=15
+option keepopinfo
 .endc
 .end
 """
@@ -471,8 +609,6 @@ set limit = "$&floor"
 
 def tia_deck(header, netlist):
     """TIA op-amp with its feedback network and loads, loop open at the inverting input."""
-    levels_up = [VCM + 0.05 * k for k in range(8, 21)]
-    levels_down = [VCM - 0.05 * k for k in range(8, 19)]
     return deck_head("* Giamix block parameters, TIA op-amp", header, netlist) + f"""
 * BIAS
 xbias vdd 0 pd ib_tia ib_int1 ib_int2 ib_cmp bias
@@ -487,9 +623,7 @@ ctia_tsta tia_tsta 0 20f
 rtia_in tia_vt vcm 10k
 rtia_mix tia_vt vcm 50k
 ctia_vt tia_vt 0 120f
-""" + SERVO.format(target=VCM, rest=VCM, error="v(tia_vt) - v(target)", input="tia_inn") + \
-        amplifier_control(f"v(tia_inn) - {VCM}", "v(tia_vt) v(tia_inn)", "v(tia_vt) / v(tia_inn)", "v(tia_vt)",
-                          levels_up, levels_down)
+""" + DRIVE.format(input="tia_inn", rest=VCM) + SESSION_CONTROL
 
 
 def integrator_deck(header, netlist, stage):
@@ -511,7 +645,6 @@ cw_outn outn 0 40f
 xcomparator vdd vdd 0 pd ib_cmp 0 outn outp cmp_dout cmp_qd cmp_qbd comparator
 """
         others.remove("ib_cmp")
-    levels = [0.1 * k for k in range(6, 21)]
     return deck_head(f"* Giamix block parameters, integrator {stage} op-amp", header, netlist) + f"""
 * BIAS
 xbias vdd 0 pd ib_tia ib_int1 ib_int2 ib_cmp bias
@@ -523,9 +656,11 @@ eamp_n inn vcm diff 0 -0.5
 xamp vdd 0 pd {bias} inp inn outp outn vcm int_opamp
 
 * LOADS
-{loads}""" + SERVO.format(target=0, rest=0, error="v(target) - v(outp) + v(outn)", input="diff") + \
-        amplifier_control("v(diff)", "v(outp) v(outn) v(diff)", "(v(outp) - v(outn)) / v(diff)",
-                          "v(outp) - v(outn)", levels, [-level for level in levels])
+{loads}
+* At a fixed drive this op-amp's operating point needs gmin stepping, so noopiter skips the direct
+* Newton attempt.
+.option noopiter
+""" + DRIVE.format(input="diff", rest=0) + SESSION_CONTROL
 
 
 STATIC_FIXTURES = f"""
@@ -689,21 +824,29 @@ def clock_source(name, node, edges, stop):
     return f"{name} {node} 0 pwl({' '.join(points)})\n"
 
 
-def step_grid(name, edges, start, span, step):
+def grid_points(edges, start, span, step):
     """Breakpoints every step through span, from start after each time of edges."""
     count = int(round(span / step))
     times = [edge + start + index * step for edge in edges for index in range(count + 1)]
-    return (f"v{name} {name} 0 pwl(0 0 {' '.join(f'{time:.6e} 0' for time in times)})\n"
+    return ["0 0"] + [f"{time:.6e} 0" for time in times]
+
+
+def step_grid(name, edges, start, span, step):
+    return (f"v{name} {name} 0 pwl({' '.join(grid_points(edges, start, span, step))})\n"
             f"r{name} {name} 0 1meg\n")
 
 
-def input_source(values, edges):
+def input_points(values, edges):
     """Differential input around vcm, holding values[k] through the decision at edges[k]."""
     points = [f"0 {values[0]:.9e}"]
     for previous, value, edge in zip(values, values[1:], edges):
         change = edge + INPUT_CHANGE
         points += [f"{change:.6e} {previous:.9e}", f"{change + 1e-9:.6e} {value:.9e}"]
-    return (f"vdiff diff 0 pwl({' '.join(points)})\n"
+    return points
+
+
+def input_source(values, edges):
+    return (f"vdiff diff 0 pwl({' '.join(input_points(values, edges))})\n"
             "einp inp vcm diff 0 0.5\n"
             "einn inn vcm diff 0 -0.5\n")
 
@@ -744,54 +887,42 @@ cw_dac2n dac2n 0 40f
 """
 
 
-def decision_deck(header, netlist, after_one, after_zero):
+def decision_sequence(after_one, after_zero):
     """For each pair of tests: a large 1, the test after a 1, a large 0, the test after a 0."""
     values = []
     for one, zero in zip(after_one, after_zero):
         values += [PRESET_V, one, -PRESET_V, zero]
-    edges = clock_edges(len(values))
-    stop = edges[-1] + CLOCK_PERIOD - 2e-9
-    return deck_head("* Giamix block parameters, comparator decisions", header, netlist) + \
-        COMPARATOR_FIXTURE + "\n* CLOCK AND INPUTS\n" + clock_source("vclk", "clk_pin", edges, stop) + \
-        input_source(values, edges) + STEP_GRID_NOTE + \
-        step_grid("grid", edges[1::2], GRID_START, GRID_SPAN, GRID_STEP) + f"""
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-tran 1n {stop:.6e}
-wrdata decisions.txt v(dout)
-.endc
-.end
-"""
-
-
-def delay_sequence(after_one, after_zero):
-    """Input a clock for the delay run: a large 0, then each level as a 1 and a 0."""
-    values = [-PRESET_V]
-    for level in DELAY_LEVELS:
-        values += [after_zero + level, after_one - level]
     return values
 
 
-def delay_deck(header, netlist, after_one, after_zero):
-    """Clk to DAC delays with the input stepping through the levels, every clock an edge."""
-    values = delay_sequence(after_one, after_zero)
-    edges = clock_edges(len(values) + 1)
-    stop = edges[-1] - 2e-9
-    return deck_head("* Giamix block parameters, DAC delays", header, netlist) + \
-        COMPARATOR_FIXTURE + "\n* CLOCK AND INPUTS\n" + clock_source("vclk", "clk_pin", edges, stop) + \
-        input_source(values, edges) + STEP_GRID_NOTE + \
-        step_grid("grid", edges[:len(values)], GRID_START, GRID_SPAN, GRID_STEP) + f"""
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-tran 1n {stop:.6e}
-wrdata delays.txt v(clk_pin) v(dout) v(dac1p) v(dac1n)
-.endc
-.end
-"""
+def delay_sequence(after_one, after_zero):
+    """Inputs and expected bits a clock for the delay run.
+
+    Each level is tried as a 1 after a large 0 and as a 0 after a large 1, the same history as
+    the threshold search had. A small decision can leave the latch a fraction of a millivolt of
+    memory, so a test after another small test may not decide as its threshold says.
+    """
+    values, bits = [-PRESET_V], [False]
+    for level in DELAY_LEVELS:
+        values += [after_zero + level, PRESET_V, after_one - level, -PRESET_V]
+        bits += [True, True, False, False]
+    return values[:-1], bits[:-1]
+
+
+DECK_CLOCKS = len(delay_sequence(0, 0)[0]) + 1     # the delay run is the longest in the session
+
+
+def comparator_deck(header, netlist):
+    """Comparator and DAC driver for the decision and delay runs, which alter vdiff and vgrid.
+
+    The clock holds every edge of the delay run. A decision run stops before its next edge, so it
+    sees the same clock as a source with only its own edges.
+    """
+    edges = clock_edges(DECK_CLOCKS)
+    return deck_head("* Giamix block parameters, comparator decisions and DAC delays", header, netlist) + \
+        COMPARATOR_FIXTURE + "\n* CLOCK AND INPUTS\n" + clock_source("vclk", "clk_pin", edges, edges[-1] - 2e-9) + \
+        input_source(decision_sequence([0.0], [0.0]), edges) + STEP_GRID_NOTE + \
+        step_grid("grid", edges[1:4:2], GRID_START, GRID_SPAN, GRID_STEP) + SESSION_CONTROL
 
 
 def lo_deck(header, netlist):
@@ -836,31 +967,69 @@ def header_temperature(header):
     return float(found[0])
 
 
-def ranges(log):
-    """Targets, gains and the output reached at the last target, for each side of a range run."""
-    found = {}
-    for side in ("up", "down"):
-        points = re.findall(rf"^range {side} ({NUMBER}) ({NUMBER})\s*$", log, re.M)
-        reached = re.findall(rf"^range_end {side} ({NUMBER})\s*$", log, re.M)
-        if not points or len(reached) != 1:
-            raise ValueError(f"the {side} range never fell to its floor")
-        found[side] = ([float(level) for level, _ in points], [float(gain) for _, gain in points],
-                       float(reached[0]))
-    return found
+def level_value(level):
+    """A range target to six digits, so that 0.9 + 8 * 0.05 is 1.3."""
+    return float(f"{level:.6g}")
 
 
-def amplifier(work_dir, name, text, centre, table, response):
-    """Offset, gain, unity-gain frequency and the two ends of an op-amp's output range."""
+AMPLIFIERS = {
+    "tia": {"centre": VCM, "sign": 1, "output": "v(tia_vt)", "gain": "v(tia_vt) / v(tia_inn)",
+            "table": ["v(tia_vt)", "v(tia_inn)"], "response": lambda ac: ac["v(tia_vt)"] / ac["v(tia_inn)"],
+            "up": [VCM + 0.05 * k for k in range(8, 21)], "down": [VCM - 0.05 * k for k in range(8, 19)]},
+    "int": {"centre": 0.0, "sign": -1, "output": "v(outp) - v(outn)", "gain": "(v(outp) - v(outn)) / v(diff)",
+            "table": ["v(outp)", "v(outn)", "v(diff)"],
+            "response": lambda ac: (ac["v(outp)"] - ac["v(outn)"]) / ac["v(diff)"],
+            "up": [0.1 * k for k in range(6, 21)], "down": [-0.1 * k for k in range(6, 21)]},
+}
+
+
+def amplifier(work_dir, name, text, kind):
+    """Offset, gain, unity-gain frequency and the two ends of an op-amp's output range.
+
+    Each range steps its targets outward from the centre, with a servo point and a gain at each,
+    until the gain falls below its floor. The output reached at that target ends the range.
+    """
+    spec = AMPLIFIERS[kind]
+    centre, sign = spec["centre"], spec["sign"]
     folder = os.path.join(work_dir, name)
     os.makedirs(folder, exist_ok=True)
-    log = run_deck(text, folder, name)
-    offset = printed_values(log, ["amp_offset"])["amp_offset"]
-    ac = read_table(os.path.join(folder, "amp_ac.txt"), table)
-    gain, unity = open_loop(ac["scale"], response(ac))
-    ends = {}
-    for side, (levels, gains, reached) in ranges(log).items():
-        ends[side] = range_end([centre] + levels, [gain] + gains, reached, GAIN_FLOOR * gain)
-    return {"offset": offset, "gain": gain, "gbw": unity, "high": ends["up"], "low": ends["down"]}
+    table = os.path.join(folder, "amp_ac.txt")
+    if os.path.exists(table):
+        os.remove(table)
+    latest = {}
+
+    def measure(drive):
+        log = session.command(f"alter vdrive dc = {drive!r}", "ac lin 1 1 1",
+                              f"let amp_slope = real({spec['gain']})", f"let amp_gain = mag({spec['gain']})",
+                              "print amp_slope amp_gain", "setplot previous",
+                              f"let amp_output = {spec['output']}", "print amp_output", "destroy all")
+        latest.update(printed_values(log, ["amp_slope", "amp_gain", "amp_output"]))
+        return latest["amp_output"], latest["amp_slope"]
+
+    with Session(text, folder, name) as session:
+        centre_drive, _ = servo_point(measure, centre, centre, centre, sign)
+        centre_slope = latest["amp_slope"]
+        session.command("ac dec 10 1 1g", f"wrdata amp_ac.txt {' '.join(spec['table'])}", "destroy all")
+        ac = read_table(table, spec["table"])
+        gain, unity = open_loop(ac["scale"], spec["response"](ac))
+        floor = GAIN_FLOOR * gain
+
+        ends = {}
+        for side in ("up", "down"):
+            levels, gains = [centre], [gain]
+            drive, slope = centre_drive, centre_slope
+            for level in map(level_value, spec[side]):
+                guess = drive + (level - levels[-1]) / slope
+                drive, reached = servo_point(measure, level, guess, centre, sign)
+                levels.append(level)
+                gains.append(latest["amp_gain"])
+                if gains[-1] < floor:
+                    break
+                slope = latest["amp_slope"]
+            else:
+                raise ValueError(f"{name}: the {side} range never fell to its floor")
+            ends[side] = range_end(levels, gains, reached, floor)
+    return {"offset": centre_drive - centre, "gain": gain, "gbw": unity, "high": ends["up"], "low": ends["down"]}
 
 
 def static_figures(work_dir, header, netlist, temperature):
@@ -962,16 +1131,22 @@ def tia_noise(path, rf, cf, temperature):
     return figures
 
 
-def decide(work_dir, header, netlist, vdd, values, step):
+def decide(session, folder, vdd, values, step):
     """Decisions (True for dout 1) for the inputs after a 1 (first half of values) and after a 0."""
-    folder = os.path.join(work_dir, "decisions")
-    os.makedirs(folder, exist_ok=True)
-    name = f"decision_{step:02d}"
     half = len(values) // 2
-    run_deck(decision_deck(header, netlist, values[:half], values[half:]), folder, name)
-    table = read_table(os.path.join(folder, "decisions.txt"), ["v(dout)"])
-    os.replace(os.path.join(folder, "decisions.txt"), os.path.join(folder, f"{name}.txt"))
-    edges = clock_edges(4 * half)
+    sequence = decision_sequence(values[:half], values[half:])
+    if len(sequence) > DECK_CLOCKS:
+        raise ValueError(f"{len(sequence)} clocks asked of a deck with {DECK_CLOCKS}")
+    edges = clock_edges(len(sequence))
+    stop = edges[-1] + CLOCK_PERIOD - 2e-9
+    name = f"decision_{step:02d}"
+    path = os.path.join(folder, f"{name}.txt")
+    if os.path.exists(path):
+        os.remove(path)
+    set_pwl(session, "vdiff", input_points(sequence, edges))
+    set_pwl(session, "vgrid", grid_points(edges[1::2], GRID_START, GRID_SPAN, GRID_STEP))
+    session.command(f"tran 1n {stop:.6e}", f"wrdata {name}.txt v(dout)", "destroy all")
+    table = read_table(path, ["v(dout)"])
     bits = [bool(np.interp(edge + CLOCK_PERIOD - 3e-9, table["scale"], table["v(dout)"]) > vdd / 2)
             for edge in edges]
     if not all(bits[0::4]) or any(bits[2::4]):
@@ -979,23 +1154,27 @@ def decide(work_dir, header, netlist, vdd, values, step):
     return bits[1::4] + bits[3::4]
 
 
-def comparator_figures(work_dir, header, netlist, vdd):
+def comparator_figures(session, folder, vdd):
     """Thresholds after a 1 and after a 0, by bisection on decisions in transient runs."""
     steps = itertools.count()
     after_one, after_zero = bisect_thresholds(
-        lambda values: decide(work_dir, header, netlist, vdd, values, next(steps)),
+        lambda values: decide(session, folder, vdd, values, next(steps)),
         [THRESHOLD_BRACKET, THRESHOLD_BRACKET], THRESHOLD_RESOLUTION, THRESHOLD_POINTS)
     return threshold_figures(after_one, after_zero), sum(after_one) / 2, sum(after_zero) / 2
 
 
-def delay_figures(work_dir, header, netlist, vdd, after_one, after_zero):
-    folder = os.path.join(work_dir, "delays")
-    os.makedirs(folder, exist_ok=True)
-    run_deck(delay_deck(header, netlist, after_one, after_zero), folder, "delays")
-    table = read_table(os.path.join(folder, "delays.txt"), ["v(clk_pin)", "v(dout)", "v(dac1p)", "v(dac1n)"])
-    t = table["scale"]
-    values = delay_sequence(after_one, after_zero)
+def delay_figures(session, folder, vdd, after_one, after_zero):
+    values, bits = delay_sequence(after_one, after_zero)
     edges = clock_edges(len(values) + 1)
+    stop = edges[-1] - 2e-9
+    path = os.path.join(folder, "delays.txt")
+    if os.path.exists(path):
+        os.remove(path)
+    set_pwl(session, "vdiff", input_points(values, edges))
+    set_pwl(session, "vgrid", grid_points(edges[:len(values)], GRID_START, GRID_SPAN, GRID_STEP))
+    session.command(f"tran 1n {stop:.6e}", "wrdata delays.txt v(clk_pin) v(dout) v(dac1p) v(dac1n)", "destroy all")
+    table = read_table(path, ["v(clk_pin)", "v(dout)", "v(dac1p)", "v(dac1n)"])
+    t = table["scale"]
 
     # SETTLED LEVELS
     high = float(np.interp(edges[-2] - 2e-9, t, table["v(dac1p)"]))
@@ -1007,25 +1186,28 @@ def delay_figures(work_dir, header, netlist, vdd, after_one, after_zero):
                                  (low - VREFN) * RDAC1_LOAD / (VCM - low))}
 
     # EDGES
+    for index in range(len(values)):
+        bit = np.interp(edges[index + 1] - 2e-9, t, table["v(dout)"]) > vdd / 2
+        if bit != bits[index]:
+            raise ValueError(f"clock {index} with {values[index]:.4g} V decided {int(bit)}")
     delays = {}
     for index in range(1, len(values)):
-        one = index % 2 == 1
-        bit = np.interp(edges[index + 1] - 2e-9, t, table["v(dout)"]) > vdd / 2
-        if bit != one:
-            raise ValueError(f"clock {index} with {values[index]:.4g} V decided {int(bit)}")
+        if bits[index] == bits[index - 1]:
+            continue
+        one = bits[index]
         pin = first_crossing(t, table["v(clk_pin)"], vdd / 2, True, edges[index] - 1e-9, edges[index] + 2e-9)
         stop = pin + CLOCK_PERIOD / 2
         delays[index] = (first_crossing(t, table["v(dac1p)"], middle, one, pin, stop) - pin,
                          first_crossing(t, table["v(dac1n)"], middle, not one, pin, stop) - pin)
     for number, level in enumerate(DELAY_LEVELS):
-        rise, fall = 2 * number + 1, 2 * number + 2
+        rise, fall = 4 * number + 1, 4 * number + 3
         params[f"dac_rise_delay_{level_name(level)}_s"] = delays[rise][0]
         params[f"dac_fall_delay_{level_name(level)}_s"] = delays[fall][0]
-    last = 2 * len(DELAY_LEVELS)
-    params["dac_rise_delay_s"] = delays[last - 1][0]
-    params["dac_fall_delay_s"] = delays[last][0]
-    params["dac_rise_delay_n_s"] = delays[last][1]
-    params["dac_fall_delay_n_s"] = delays[last - 1][1]
+    rise, fall = 4 * len(DELAY_LEVELS) - 3, 4 * len(DELAY_LEVELS) - 1
+    params["dac_rise_delay_s"] = delays[rise][0]
+    params["dac_fall_delay_s"] = delays[fall][0]
+    params["dac_rise_delay_n_s"] = delays[fall][1]
+    params["dac_fall_delay_n_s"] = delays[rise][1]
     return params
 
 
@@ -1074,14 +1256,11 @@ def characterise(header, netlist, work_dir, vdd):
     params = {}
 
     # OP-AMPS
-    tia = amplifier(work_dir, "tia", tia_deck(header, netlist), VCM, ["v(tia_vt)", "v(tia_inn)"],
-                    lambda ac: ac["v(tia_vt)"] / ac["v(tia_inn)"])
+    tia = amplifier(work_dir, "tia", tia_deck(header, netlist), "tia")
     params.update({"tia_gain": tia["gain"], "tia_gbw_hz": tia["gbw"], "tia_offset_v": tia["offset"],
                    "tia_out_high_v": tia["high"], "tia_out_low_v": tia["low"]})
     for stage in (1, 2):
-        result = amplifier(work_dir, f"int{stage}", integrator_deck(header, netlist, stage), 0.0,
-                           ["v(outp)", "v(outn)", "v(diff)"],
-                           lambda ac: (ac["v(outp)"] - ac["v(outn)"]) / ac["v(diff)"])
+        result = amplifier(work_dir, f"int{stage}", integrator_deck(header, netlist, stage), "int")
         params.update({f"int{stage}_gain": result["gain"], f"int{stage}_gbw_hz": result["gbw"],
                        f"int{stage}_offset_v": result["offset"],
                        f"int{stage}_swing_v": min(result["high"], -result["low"])})
@@ -1091,9 +1270,12 @@ def characterise(header, netlist, work_dir, vdd):
     params.update(lo_figures(work_dir, header, netlist, vdd))
 
     # COMPARATOR AND DAC
-    figures, after_one, after_zero = comparator_figures(work_dir, header, netlist, vdd)
-    params.update(figures)
-    params.update(delay_figures(work_dir, header, netlist, vdd, after_one, after_zero))
+    folder = os.path.join(work_dir, "comparator")
+    os.makedirs(folder, exist_ok=True)
+    with Session(comparator_deck(header, netlist), folder, "comparator") as session:
+        figures, after_one, after_zero = comparator_figures(session, folder, vdd)
+        params.update(figures)
+        params.update(delay_figures(session, folder, vdd, after_one, after_zero))
 
     missing = [name for name in PARAMETER_NAMES if name not in params]
     if missing:

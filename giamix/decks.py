@@ -9,18 +9,23 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
-def prepare(deck_path, header, netlist, out_path):
+def prepare(deck_path, header, netlist, out_path, params=None):
     """Copy of a deck with the kit and the cells from signoff in place of its own includes.
 
     The top level (circuits/giamix.spice) is not a cell, so it stays included after the cells.
     Every other relative path, and $ROOT, is made absolute so the copy runs from any folder.
+    params sets the deck's own one-name .param lines, each of which must be there.
     """
+    params = dict(params or {})
     lines = pathlib.Path(deck_path).read_text().splitlines()
     if not lines:
         raise ValueError(f"{deck_path}: empty deck")
     body = []
     top = False
     for line in lines[1:]:
+        setting = re.match(r"^\.param\s+(\w+)\s*=\s*\S+\s*$", line.strip(), re.IGNORECASE)
+        if setting and setting.group(1) in params:
+            line = f".param {setting.group(1)}={params.pop(setting.group(1))}"
         match = re.match(r"^\.include\s+(\S+)\s*$", line.strip(), re.IGNORECASE)
         if match:
             path = match.group(1).strip("'\"")
@@ -31,25 +36,49 @@ def prepare(deck_path, header, netlist, out_path):
                 continue
             line = f".include {ROOT / path}"
         body.append(line.replace("$ROOT", str(ROOT)))
+    if params:
+        raise ValueError(f"{deck_path}: no .param line for {', '.join(params)}")
     head = [lines[0], f".include {header}", f".include {netlist}"]
     if top:
         head.append(f".include {ROOT / 'circuits' / 'giamix.spice'}")
     pathlib.Path(out_path).write_text("\n".join(head + body) + "\n")
 
 
-def run(deck_path, header, netlist, work_dir, name, timeout_s):
+def run(deck_path, header, netlist, work_dir, name, timeout_s, params=None):
     """Runs the deck in work_dir and returns its printed figures, a list for each name."""
+    return run_many([(name, params)], deck_path, header, netlist, work_dir, timeout_s)[name]
+
+
+def run_many(cases, deck_path, header, netlist, work_dir, timeout_s):
+    """Runs one copy of the deck for each (name, params) case side by side, one thread each.
+
+    Returns the printed figures of each case by name. Any failed or timed-out run fails all.
+    """
     work_dir = pathlib.Path(work_dir)
     work_dir.mkdir(parents=True, exist_ok=True)
-    deck = work_dir / f"{name}.sp"
-    prepare(deck_path, header, netlist, deck)
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=work_dir, capture_output=True,
-                            text=True, timeout=timeout_s)
-    log = result.stdout + result.stderr
-    (work_dir / f"{name}.log").write_text(log)
-    if result.returncode != 0 or re.search(r"^\s*error", log, re.IGNORECASE | re.MULTILINE):
-        raise RuntimeError(f"{name}: ngspice failed, see {work_dir / (name + '.log')}")
-    return figures(result.stdout)
+    running = []
+    for name, params in cases:
+        deck = work_dir / f"{name}.sp"
+        prepare(deck_path, header, netlist, deck, params)
+        log = open(work_dir / f"{name}.log", "w")
+        running.append((name, log, subprocess.Popen(["ngspice", "-b", str(deck)], cwd=work_dir,
+                                                     stdout=log, stderr=subprocess.STDOUT)))
+    results = {}
+    failed = []
+    for name, log, process in running:
+        try:
+            code = process.wait(timeout=timeout_s)
+        except subprocess.TimeoutExpired:
+            process.kill()
+            code = None
+        log.close()
+        text = (work_dir / f"{name}.log").read_text()
+        if code != 0 or re.search(r"^\s*error", text, re.IGNORECASE | re.MULTILINE):
+            failed.append(name)
+        results[name] = figures(text)
+    if failed:
+        raise RuntimeError(f"ngspice failed or timed out for {', '.join(failed)}, see the logs in {work_dir}")
+    return results
 
 
 def figures(text):

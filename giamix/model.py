@@ -33,6 +33,7 @@ STIMULUS = {
     "excitation_high_v": 0.0, "f_high_hz": 0.0,
     "lo_hz": 300.17e3, "lo_phase": 0.0,
     "substeps": 2, "noise": 0, "exact_edges": 1, "delay_from_input": 1, "seed": 1,
+    "peak_from_clock": 0,
 }
 
 SUMMARY = ("peak_vt_v", "peak_x1_v", "peak_x2_v", "count_diff", "done", "pass")
@@ -137,7 +138,7 @@ TONE_CE_V = 0.11              # 5 uA on 22 kOhm, -6 dBFS of +-10 uA
 def sndr(params, work_dir, noise=True, seed=1, exact=True, amplitude=TONE_CE_V,
          record=SNDR_RECORD, tone_bin=SNDR_BIN, lo_hz=300.17e3, name="sndr"):
     """SNDR, HD2 and HD3 of a CE sine through the 22 kOhm sample, lo running."""
-    stimulus = {"clocks": SNDR_LEAD_IN + record, "ce_tone_v": amplitude,
+    stimulus = {"clocks": SNDR_LEAD_IN + record, "peak_from_clock": SNDR_LEAD_IN, "ce_tone_v": amplitude,
                 "ce_tone_hz": tone_bin * design.CLOCK_HZ / record, "lo_hz": lo_hz,
                 "noise": int(noise), "seed": seed, "exact_edges": int(exact)}
     bits, summary = run(params, stimulus, work_dir, name)
@@ -162,7 +163,8 @@ def impedance_run(params, work_dir, shape, noise=True, seed=1, plan=PLAN, sample
                   record=Z_RECORD, name=None):
     """Tones at DC, f_L and f_HD of one run. A sine has the square's fundamental."""
     amplitude = EXCITATION_V if shape == "square" else 4 / math.pi * EXCITATION_V
-    stimulus = {"clocks": Z_LEAD_IN + record, "sample_rs_ohm": sample, "ce_dc_v": DC_OFFSET_V,
+    stimulus = {"clocks": Z_LEAD_IN + record, "peak_from_clock": Z_LEAD_IN, "sample_rs_ohm": sample,
+                "ce_dc_v": DC_OFFSET_V,
                 "excitation_shape": 1 if shape == "square" else 2,
                 "excitation_low_v": amplitude, "f_low_hz": plan["f_low"],
                 "excitation_high_v": amplitude, "f_high_hz": plan["f_high"],

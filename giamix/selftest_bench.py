@@ -5,7 +5,7 @@ import sys
 from giamix import blocks, decks, design, model
 
 DECK = decks.ROOT / "benches" / "selftest.sp"
-TIMEOUT_S = 40 * 60
+TIMEOUT_S = 40 * 60          # each of the three runs
 
 
 def main():
@@ -15,25 +15,27 @@ def main():
     high = model.selftest(params, work_dir, lo_high=True)
     low = model.selftest(params, work_dir, lo_high=False)
 
-    printed = decks.run(DECK, header, netlist, work_dir, "selftest", TIMEOUT_S)
-    errors = printed.get("count_error", [])
-    if len(errors) != 2 or len(printed.get("count_running_error", [])) != 1 \
-            or len(printed.get("count_difference_error", [])) != 1:
-        raise ValueError(f"the self-test deck printed {printed}")
+    # The three transistor runs are independent, so they run side by side.
+    printed = decks.run_many([("selftest_high", {"lo_case": 0}), ("selftest_low", {"lo_case": 1}),
+                              ("selftest_running", {"lo_case": 2})],
+                             DECK, header, netlist, work_dir / "transistors", TIMEOUT_S)
+    counts = {}
+    for name, figures in printed.items():
+        if len(figures.get("count", [])) != 1:
+            raise ValueError(f"the self-test deck of {name} printed {figures}")
+        counts[name] = figures["count"][0]
 
-    # The deck prints the lo-high error first, then the lo-low one.
     predicted_high = design.selftest_prediction(+1)
     predicted_low = design.selftest_prediction(-1)
-    transistor_high = errors[0] + predicted_high
-    transistor_low = errors[1] + predicted_low
-    for value in errors:
-        print(f"count_error = {value:.4g}")
-    print(f"count_running_error = {printed['count_running_error'][0]:.4g}")
-    print(f"count_difference_error = {printed['count_difference_error'][0]:.4g}")
+    print(f"count_error = {counts['selftest_high'] - predicted_high:.4g}")
+    print(f"count_error = {counts['selftest_low'] - predicted_low:.4g}")
+    print(f"count_running_error = {counts['selftest_running'] - (predicted_high + predicted_low) / 2:.4g}")
+    print(f"count_difference_error = "
+          f"{(counts['selftest_high'] - counts['selftest_low']) - (predicted_high - predicted_low):.4g}")
     print(f"model_count_high = {high}")
     print(f"model_count_low = {low}")
-    print(f"model_difference = {high - transistor_high:.4g}")
-    print(f"model_difference = {low - transistor_low:.4g}")
+    print(f"model_difference = {high - counts['selftest_high']:.4g}")
+    print(f"model_difference = {low - counts['selftest_low']:.4g}")
 
 
 if __name__ == "__main__":

@@ -54,6 +54,7 @@ module giamix_model (
   real exc_shape, exc_low, f_low, exc_high, f_high;
   real lo_hz, lo_phase;
   int  substeps;
+  longint peak_start;
   bit  noise_on, exact_edges, delay_from_input;
   longint unsigned noise_state;
 
@@ -384,6 +385,7 @@ module giamix_model (
     lo_hz = get(run, "lo_hz", run_path);
     lo_phase = get(run, "lo_phase", run_path);
     substeps = int'(get(run, "substeps", run_path));
+    peak_start = longint'(get(run, "peak_from_clock", run_path)) * STEPS;
     noise_on = get(run, "noise", run_path) != 0;
     exact_edges = get(run, "exact_edges", run_path) != 0;
     delay_from_input = get(run, "delay_from_input", run_path) != 0;
@@ -475,9 +477,12 @@ module giamix_model (
     end
 
     if (s.vt != s.vt || s.x1 != s.x1 || s.x2 != s.x2) $fatal(1, "state is not a number at step %0d", step_count);
-    if ((s.vt < 0 ? -s.vt : s.vt) > peak_vt) peak_vt = s.vt < 0 ? -s.vt : s.vt;
-    if ((s.x1 < 0 ? -s.x1 : s.x1) > peak_x1) peak_x1 = s.x1 < 0 ? -s.x1 : s.x1;
-    if ((s.x2 < 0 ? -s.x2 : s.x2) > peak_x2) peak_x2 = s.x2 < 0 ? -s.x2 : s.x2;
+    // Peaks are taken over the record, after the lead-in
+    if (step_count >= peak_start) begin
+      if ((s.vt < 0 ? -s.vt : s.vt) > peak_vt) peak_vt = s.vt < 0 ? -s.vt : s.vt;
+      if ((s.x1 < 0 ? -s.x1 : s.x1) > peak_x1) peak_x1 = s.x1 < 0 ? -s.x1 : s.x1;
+      if ((s.x2 < 0 ? -s.x2 : s.x2) > peak_x2) peak_x2 = s.x2 < 0 ? -s.x2 : s.x2;
+    end
 
     step_count++;
     t_now = step_count * h;

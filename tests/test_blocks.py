@@ -140,6 +140,145 @@ def test_range_end_needs_a_bracket():
         blocks.range_end([0.9, 1.0, 1.1], [1000, 50, 20], 1.1, 100)
 
 
+# OP-AMP SERVO
+
+def tanh_amplifier(centre, swing, gain, offset, sign):
+    """Output and slope of an amplifier that saturates at centre +- swing, inverting for sign +1."""
+    def measure(drive):
+        x = -sign * gain * (drive - centre - offset) / swing
+        return centre + swing * math.tanh(x), -sign * gain * (1 - math.tanh(x) ** 2)
+    return measure
+
+
+def servo_residual(measure, drive, target, rest, sign):
+    output, _ = measure(drive)
+    u = math.atanh((drive - rest) / blocks.SERVO_SPAN)
+    return output - target - sign * blocks.SERVO_SPAN / blocks.SERVO_GAIN * u
+
+
+def reference_drive(measure, target, rest, sign):
+    """Root of the servo equation by plain bisection on the drive."""
+    low, high = rest - blocks.SERVO_SPAN * (1 - 1e-15), rest + blocks.SERVO_SPAN * (1 - 1e-15)
+    rising = servo_residual(measure, high, target, rest, sign) > 0
+    for _ in range(200):
+        middle = (low + high) / 2
+        if (servo_residual(measure, middle, target, rest, sign) > 0) == rising:
+            high = middle
+        else:
+            low = middle
+    return (low + high) / 2
+
+
+@pytest.mark.parametrize("sign, centre, offset, target", [
+    (1, 0.9, 0.0, 1.3), (1, 0.9, 2e-5, 0.35), (1, 0.9, 5e-3, 1.3), (-1, 0.0, 0.0, 0.6), (-1, 0.0, -8e-3, -0.6)])
+def test_servo_point_solves_the_servo_equation(sign, centre, offset, target):
+    measure = tanh_amplifier(centre, 0.8, 3000, offset, sign)
+    drive, output = blocks.servo_point(measure, target, centre, centre, sign)
+    assert drive == pytest.approx(reference_drive(measure, target, centre, sign), abs=1e-10)
+    assert output == pytest.approx(target, abs=1e-4)
+    assert abs(servo_residual(measure, drive, target, centre, sign)) <= blocks.SERVO_TOLERANCE
+
+
+@pytest.mark.parametrize("sign, centre, target, drive, output", [
+    (1, 0.9, 1.85, 0.8, 1.7), (1, 0.9, -0.1, 1.0, 0.1), (-1, 0.0, 0.95, 0.1, 0.8), (-1, 0.0, -0.95, -0.1, -0.8)])
+def test_servo_point_beyond_reach_sits_on_the_limit(sign, centre, target, drive, output):
+    found = blocks.servo_point(tanh_amplifier(centre, 0.8, 3000, 0.0, sign), target, centre, centre, sign)
+    assert found[0] == pytest.approx(drive, abs=1e-15)
+    assert found[1] == pytest.approx(output, abs=1e-12)
+
+
+def test_servo_point_refuses_the_wrong_polarity():
+    with pytest.raises(ValueError):
+        blocks.servo_point(tanh_amplifier(0.9, 0.8, 3000, 0.0, -1), 1.3, 0.9, 0.9, 1)
+
+
+def test_servo_point_gives_up_on_a_step_at_the_target():
+    def measure(drive):
+        return (1.4 if drive < 0.8999 else 1.2), -3000.0
+    with pytest.raises(ValueError):
+        blocks.servo_point(measure, 1.3, 0.9, 0.9, 1)
+
+
+class AmplifierSession:
+    """Stand-in for an op-amp session, answering with a tanh amplifier and a one-pole AC table."""
+
+    def __init__(self, text, folder, name, amplifier, kind, pole=5e3):
+        self.folder, self.amplifier, self.kind, self.pole = folder, amplifier, kind, pole
+        self.drive = None
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *error):
+        return False
+
+    def command(self, *lines):
+        for line in lines:
+            if line.startswith("alter vdrive dc = "):
+                self.drive = float(line.split("=")[1])
+        if "ac lin 1 1 1" in lines:
+            output, slope = self.amplifier(self.drive)
+            return f"amp_slope = {slope!r}\namp_gain = {abs(slope)!r}\namp_output = {output!r}\n"
+        if "ac dec 10 1 1g" in lines:
+            _, slope = self.amplifier(self.drive)
+            frequency = np.logspace(0, 9, 91)
+            response = slope / (1 + 1j * frequency / self.pole)
+            names = ["v(tia_vt)", "v(tia_inn)"] if self.kind == "tia" else ["v(outp)", "v(outn)", "v(diff)"]
+            parts = [response, np.ones(91)] if self.kind == "tia" else [response / 2, -response / 2, np.ones(91)]
+            rows = [" frequency " + " ".join(f"{name} {name}" for name in names)]
+            for index, f in enumerate(frequency):
+                values = " ".join(f"{complex(part[index]).real:.15e} {complex(part[index]).imag:.15e}" for part in parts)
+                rows.append(f" {f:.15e} {values}")
+            with open(f"{self.folder}/amp_ac.txt", "w") as handle:
+                handle.write("\n".join(rows) + "\n")
+        return ""
+
+
+@pytest.mark.parametrize("kind, centre, sign", [("tia", 0.9, 1), ("int", 0.0, -1)])
+def test_amplifier_ranges_follow_the_gain_curve(tmp_path, monkeypatch, kind, centre, sign):
+    swing, gain, offset = 0.83, 3000.0, 3e-5
+    amplifier = tanh_amplifier(centre, swing, gain, offset, sign)
+    monkeypatch.setattr(blocks, "Session", lambda text, folder, name: AmplifierSession(
+        text, folder, name, amplifier, kind))
+    result = blocks.amplifier(str(tmp_path), "amp", "", kind)
+    assert result["offset"] == pytest.approx(offset, abs=1e-10)
+    assert result["gain"] == pytest.approx(gain, rel=1e-6)
+    assert result["gbw"] == pytest.approx(gain * 5e3, rel=1e-3)
+
+    # The gain falls as 1 - x^2 toward the rails, and each range ends inside the swing.
+    spec = blocks.AMPLIFIERS[kind]
+    for side, key in (("up", "high"), ("down", "low")):
+        levels, gains = [centre], [gain]
+        for level in map(blocks.level_value, spec[side]):
+            levels.append(level)
+            gains.append(gain * (1 - ((level - centre) / swing) ** 2))
+            if gains[-1] < 0.1 * gain:
+                break
+        expected = blocks.range_end(levels, gains, levels[-1], 0.1 * gain)
+        assert result[key] == pytest.approx(expected, abs=2e-5)
+    assert result["high"] - centre == pytest.approx(centre - result["low"], abs=1e-4)
+
+
+def test_amplifier_without_a_floor_crossing_fails(tmp_path, monkeypatch):
+    amplifier = tanh_amplifier(0.9, 5.0, 3000.0, 0.0, 1)
+    monkeypatch.setattr(blocks, "Session", lambda text, folder, name: AmplifierSession(
+        text, folder, name, amplifier, "tia"))
+    with pytest.raises(ValueError):
+        blocks.amplifier(str(tmp_path), "amp", "", "tia")
+
+
+
+def test_amplifier_with_a_missing_print_fails(tmp_path, monkeypatch):
+    class Silent(AmplifierSession):
+        def command(self, *lines):
+            return super().command(*lines).replace("amp_output", "amp_outpt")
+
+    amplifier = tanh_amplifier(0.9, 0.83, 3000.0, 0.0, 1)
+    monkeypatch.setattr(blocks, "Session", lambda text, folder, name: Silent(text, folder, name, amplifier, "tia"))
+    with pytest.raises(ValueError):
+        blocks.amplifier(str(tmp_path), "amp", "", "tia")
+
+
 # LO EDGES
 
 def edge(t, at, rising, width=0.1e-9, high=1.8):
@@ -246,6 +385,132 @@ def test_bisection_needs_one_decision_for_each_search():
         blocks.bisect_thresholds(lambda values: [True], [(-1e-3, 1e-3), (-1e-3, 1e-3)], 2e-6)
 
 
+class ComparatorSession:
+    """Stand-in for the comparator session: a comparator with hysteresis, clock by clock."""
+
+    def __init__(self, folder, after_one, after_zero, vdd=1.8, stuck=None):
+        self.folder, self.after_one, self.after_zero, self.vdd, self.stuck = folder, after_one, after_zero, vdd, stuck
+        self.values = []
+
+    def command(self, *lines):
+        for line in lines:
+            if line.startswith("wrdata decision_"):
+                self.write(line.split()[1])
+        return ""
+
+    def write(self, name):
+        edges = blocks.clock_edges(len(self.values))
+        previous, rows = False, [" time v(dout)", " 0 0"]
+        for edge, value in zip(edges, self.values):
+            bit = value > (self.after_one if previous else self.after_zero)
+            if self.stuck is not None:
+                bit = self.stuck
+            rows += [f" {edge + 3e-9:.12e} {self.vdd * previous}", f" {edge + 4e-9:.12e} {self.vdd * bit}"]
+            previous = bit
+        rows.append(f" {edges[-1] + blocks.CLOCK_PERIOD:.12e} {self.vdd * previous}")
+        with open(f"{self.folder}/{name}", "w") as handle:
+            handle.write("\n".join(rows) + "\n")
+
+
+def send_input(session, source, points):
+    if source == "vdiff":
+        session.values = [float(points[0].split()[1])] + [float(point.split()[1]) for point in points[2::2]]
+
+
+@pytest.mark.parametrize("after_one, after_zero", [(41.3e-6, -27.9e-6), (-3.2e-3, 1.7e-3)])
+def test_decision_runs_find_both_thresholds(tmp_path, monkeypatch, after_one, after_zero):
+    monkeypatch.setattr(blocks, "set_pwl", send_input)
+    session = ComparatorSession(tmp_path, after_one, after_zero)
+    figures, one, zero = blocks.comparator_figures(session, str(tmp_path), 1.8)
+    assert one == pytest.approx(after_one, abs=1e-6)
+    assert zero == pytest.approx(after_zero, abs=1e-6)
+    assert figures["comparator_hysteresis_v"] == pytest.approx(after_one - after_zero, abs=2e-6)
+    assert figures["comparator_offset_v"] == pytest.approx((after_one + after_zero) / 2, abs=1e-6)
+    assert len(list(tmp_path.glob("decision_*.txt"))) == 15
+
+
+@pytest.mark.parametrize("stuck", [True, False])
+def test_decision_run_with_a_stuck_comparator_fails(tmp_path, monkeypatch, stuck):
+    monkeypatch.setattr(blocks, "set_pwl", send_input)
+    session = ComparatorSession(tmp_path, 0.0, 0.0, stuck=stuck)
+    with pytest.raises(ValueError):
+        blocks.decide(session, str(tmp_path), 1.8, [0.0, 0.0], 0)
+
+
+def test_decision_run_without_a_table_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(blocks, "set_pwl", send_input)
+    session = ComparatorSession(tmp_path, 0.0, 0.0)
+    session.command = lambda *lines: ""
+    with pytest.raises(FileNotFoundError):
+        blocks.decide(session, str(tmp_path), 1.8, [0.0, 0.0], 0)
+
+
+# NGSPICE SESSIONS
+
+DIVIDER = """* divider
+v1 a 0 dc 1
+r1 a b 1k
+r2 b 0 3k
+vp p 0 pwl(0 0 1 0)
+rp p 0 1k
+.control
+set num_threads=1
+set numdgt=15
+.endc
+.end
+"""
+
+
+def test_session_keeps_one_circuit_between_commands(tmp_path):
+    with blocks.Session(DIVIDER, str(tmp_path), "divider") as session:
+        first = blocks.printed_values(session.command("op", "print v(b)"), ["v(b)"])
+        second = blocks.printed_values(session.command("alter v1 dc = 2", "op", "print v(b)"), ["v(b)"])
+    assert first["v(b)"] == pytest.approx(0.75, rel=1e-12)
+    assert second["v(b)"] == pytest.approx(1.5, rel=1e-12)
+    assert "v(b) = 1.5" in (tmp_path / "divider.log").read_text()
+
+
+def test_session_fails_on_an_error_line(tmp_path):
+    with pytest.raises(blocks.SimulationError):
+        with blocks.Session(DIVIDER, str(tmp_path), "divider") as session:
+            session.command("op", "print v(nowhere)")
+
+
+def test_session_on_a_broken_deck_fails(tmp_path):
+    with pytest.raises(blocks.SimulationError):
+        blocks.Session(DIVIDER.replace("* divider\n", "* divider\n.include missing.spice\n"), str(tmp_path), "broken")
+
+
+def test_session_command_that_overruns_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(blocks, "NGSPICE_MINUTES", 0.5 / 60)
+    with pytest.raises(blocks.SimulationError):
+        with blocks.Session(DIVIDER, str(tmp_path), "divider") as session:
+            session.command("shell sleep 3")
+
+
+def test_long_pwl_goes_in_whole(tmp_path):
+    # 450 points take three chunks, and each value after a time is negative, as "1e-09 -0.1" once
+    # was read as a difference.
+    points = [f"{index * 1e-9:.6e} {-0.001 * (index % 7) - 0.1:.9e}" for index in range(450)]
+    with blocks.Session(DIVIDER, str(tmp_path), "divider") as session:
+        blocks.set_pwl(session, "vp", points)
+        log = session.command("let held = @vp[pwl]", "print held[1] held[899] length(held)")
+    values = blocks.printed_values(log, ["held[1]", "held[899]", "length(held)"])
+    assert values == {"held[1]": -0.1, "held[899]": -0.101, "length(held)": 900}
+
+
+def test_pwl_check_weights_each_value_by_its_place():
+    assert blocks.pwl_check(["0 1", "2 3"]) == pytest.approx((0 * 0 + 1 * 1 + 2 * 2 + 3 * 3) / 4)
+    assert blocks.pwl_check(["0 3", "2 1"]) != blocks.pwl_check(["0 1", "2 3"])
+
+
+def test_refused_alter_is_an_error(tmp_path):
+    points = " ".join(f"{index * 1e-9:.6e} 0" for index in range(500))
+    with pytest.raises(blocks.SimulationError):
+        with blocks.Session(DIVIDER, str(tmp_path), "divider") as session:
+            session.command(f"alter vp pwl = [ {points} ]")
+
+
 # NGSPICE OUTPUT
 
 def test_printed_values_are_read_exactly():
@@ -262,8 +527,11 @@ def test_missing_or_garbled_printed_value_fails(log):
 
 def test_error_lines_are_caught():
     log = ("Warning: Dynamic gmin stepping failed\nError: no such vector v(x)\n"
-           "doAnalyses: TRAN:  Timestep too small\ntia_gain = 3000\n")
-    assert blocks.log_errors(log) == ["Error: no such vector v(x)", "doAnalyses: TRAN:  Timestep too small"]
+           "doAnalyses: TRAN:  Timestep too small\ntia_gain = 3000\nalter: too many args.\n"
+           "Warning from checkvalid: vector amp_gain is not available or has zero length.\n")
+    assert blocks.log_errors(log) == ["Error: no such vector v(x)", "doAnalyses: TRAN:  Timestep too small",
+                                      "alter: too many args.",
+                                      "Warning from checkvalid: vector amp_gain is not available or has zero length."]
 
 
 # PARAMETER FILES

@@ -34,8 +34,8 @@ def lo_phase_sweep(params, work_dir, steps=16):
 
 
 def overload(params, work_dir):
-    _, _, swings = model.impedance_run(params, work_dir, "square", noise=False, name="overload_square")
-    stimulus = {"clocks": model.Z_LEAD_IN + model.Z_RECORD, "i_dc_a": 10e-6, "ce_dc_v": model.DC_OFFSET_V,
+    stimulus = {"clocks": model.Z_LEAD_IN + model.Z_RECORD, "peak_from_clock": model.Z_LEAD_IN,
+                "i_dc_a": 10e-6, "ce_dc_v": 0.0,
                 "excitation_low_v": model.EXCITATION_V, "f_low_hz": model.PLAN["f_low"],
                 "excitation_high_v": model.EXCITATION_V, "f_high_hz": model.PLAN["f_high"],
                 "lo_hz": model.PLAN["f_high"] + model.PLAN["f_down"], "noise": 1}

@@ -4,6 +4,7 @@
 import argparse
 import csv
 import pathlib
+import textwrap
 
 import matplotlib
 import numpy as np
@@ -16,8 +17,9 @@ CORNERS = ("tt", "ss_cold", "ff_hot")
 
 def finish(figure, axis, label, out):
     axis.grid(True, which="both", alpha=0.3)
-    figure.text(0.01, 0.01, label, fontsize=7, color="0.35")
-    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    wrapped = textwrap.fill(label, 95)
+    figure.text(0.01, 0.01, wrapped, fontsize=7, color="0.35")
+    figure.tight_layout(rect=(0, 0.03 + 0.025 * wrapped.count("\n"), 1, 1))
     figure.savefig(out, dpi=110)
     print(f"wrote {out}")
 
@@ -50,7 +52,7 @@ def z_error(runs, label, out):
         axis.semilogx(data["sample_ohm"], data["zh_error_pct"], marker="o", markersize=3, label=corner)
     axis.set_xlabel("|Z| of the resistive sample (ohm)")
     axis.set_ylabel("|Z(f_H)| error (%)")
-    axis.set_title("|Z| at f_H = 201.457 kHz against |Z|, gains of each corner")
+    axis.set_title("|Z(f_H)| error against |Z| at 201.457 kHz")
     axis.legend()
     finish(figure, axis, label, out)
 
@@ -81,7 +83,7 @@ def tia_loop(run_dirs, label, out):
     figure, (gain_axis, phase_axis) = plt.subplots(2, 1, figsize=(5.5, 4.6), sharex=True)
     for run_dir in run_dirs:
         path = pathlib.Path(run_dir) / "loop_gain.txt"
-        data = np.loadtxt(path, skiprows=1)
+        data = np.loadtxt(path)
         if data.ndim != 2 or data.shape[1] < 3:
             raise ValueError(f"{path}: expected frequency, gain and phase columns")
         name = pathlib.Path(run_dir).name
@@ -89,7 +91,7 @@ def tia_loop(run_dirs, label, out):
         phase_axis.semilogx(data[:, 0], data[:, -1], label=name)
     gain_axis.axhline(0, color="0.5", linewidth=0.8)
     gain_axis.set_ylabel("loop gain (dB)")
-    gain_axis.set_title("TIA loop gain into the Randles cell, extracted tia_opamp and tia_feedback")
+    gain_axis.set_title("TIA loop gain into the Randles cell")
     gain_axis.legend(fontsize=7)
     phase_axis.set_ylabel("phase (deg)")
     phase_axis.set_xlabel("frequency (Hz)")

@@ -66,8 +66,24 @@ The CI run leaves its own record in `build/signoff/giamix/report.json`.
 | function_typical | within 2 % | 0.59 % | tt only | impedance, extracted core |
 | function | within 2 % | 1.62 % (0.74 % at tt, 1.21 % at ff_hot) | ss_cold | impedance, extracted core |
 
-The model, the mismatch self-test on the model, the model's agreement with the transistors and
-the sequencer flow are not built yet. They stand in `signoff/pending` with every other open item.
+| selftest_count_mismatch, 30 samples a corner | within 5 counts | -0.92 to +0.72 counts over 20 samples; ff_hot sample 11 stops (pending) | every corner | selftest_mismatch, model with DC-deck draws |
+| model_agreement | within 4 counts | -1 count | ss_cold | selftest, model against extracted core |
+| sndr | at least 78 dB | 75.8 dB (77.6 at tt, 76.8 at ff_hot; pending) | ss_cold | model bench, TIA noise from .noise |
+| z_magnitude | within 1 % | 0.073 % | ss_cold | model bench |
+| z_phase | within 1 deg | 0.023 deg | ss_cold | model bench |
+| snr_fhd (stretch) | at least 55 dB | 51.2 dB (55.3 at tt) | ss_cold | model bench |
+| logic_bench | 0 failures | 0 of 175 checks | | sequencer, Verilator around the model |
+| logic_reset | 0 unknown outputs | 0 | | sequencer_reset, Icarus |
+| logic_route | 0 violations | 0 | | sequencer_flow, sky130hd |
+| logic setup slack, slow / fast | at least 0 ns | 64.1 / 74.0 ns | | sequencer_flow, 5 % derate |
+| logic hold slack, slow / fast | at least 0 ns | 0.124 / 0.073 ns | | sequencer_flow, 5 % derate |
+
+The transistor rows come from runs made before the comparator's set inputs were gated by the
+clock (failure note *Comparator loses its decision at the falling clock edge*); the model and
+logic rows and the self-test's model difference from `signoff sim` runs after it. The CI run's
+report holds the figures of the current netlists. `signoff/pending` lists what is not met: the
+SNDR row, the mismatch self-test's ff_hot sample, the model's disagreement with the transistor
+tone runs and the int_loop crossing.
 
 The impedance run at tt read a DC current of 2.006 uA (2.0 uA applied), |Z(f_L)| = 21968 ohm
 and |Z(f_H)| = 22129 ohm on the 22 kOhm sample, with the plan of the Testbenches section. At
@@ -137,62 +153,42 @@ left out.
 
 ## Running it
 
-The project needs `signoff`, the sign-off command installed on this machine, together with
-ngspice 45, Icarus Verilog, Magic and Python 3. The first `make` target installs numpy, pytest and
-gdstk with pip, builds the sequencer image that ngspice runs through d_cosim and draws the GDS
-of the drawn core.
+The project needs `signoff`, the sign-off command installed on this machine: it runs every bench
+at every corner and judges the figures, and only a last line of `SIGNOFF PASS` is signed off.
+It also needs ngspice 45, Icarus Verilog, Verilator, Magic, Python 3 and, for the sequencer's
+flow, OpenROAD with OpenROAD-flow-scripts at `$FLOW_HOME` and the SKY130 PDK at `$PDK_ROOT`.
+`make build` installs numpy, pytest and gdstk with pip, builds the sequencer image that ngspice
+runs through d_cosim and the model in Verilator, and draws the GDS of the drawn core. The
+project's tests run with `make test`.
 
 | command | what it does |
 | --- | --- |
 | `make impedance` | main job: the impedance measurement at tt, printing `dc_ua`, `zl_ohm`, `zh_ohm` and the errors |
-| `make test` | the project's tests: planner, lock-in, impedance and tone post steps, and a sequencer test in Icarus |
+| `make test` | the project's tests: planner, lock-in, post steps, block characterisation, model, sequencer and flow read-out |
+| `make model` | builds the model into `build/model/giamix_model` |
+| `make model-params` | rewrites `tests/cases/model_tt.params` from the model bench's characterisation at tt |
 | `make layout` | draws tia_opamp, tia_feedback and mixer into `build/gds` |
-| `make signoff` | `signoff run signoff/giamix.toml`, every bench at every corner with the corners in parallel |
-| `make crossings` | each block's shortest bench at the four crossings of `benches/crossings.toml`, outside CI |
-| `make overload` | the impedance bench at ss_cold with +10 uA and with -10 uA DC, outside CI |
-| `make tone` | the whole-chip tone run at tt and ff_hot (about 45 min each), outside CI |
+| `make flow` | the sequencer through the OpenROAD flow into `build/flow` |
+| `make signoff` | `signoff run signoff/giamix.toml`, every bench at every corner |
 | `make bench BENCH=wake CORNER=ss_cold` | one sign-off bench at one corner |
+| `make crossings`, `make overload`, `make tone` | transistor runs outside CI, recorded in `doc/` |
+| `make datasheet-plots` | the model runs outside CI at every corner and the datasheet's plots |
 | `make dev BENCH=dev_mixer CORNER=tt` | one block testbench of `benches/dev.toml`, outside sign-off |
 
-CI runs `signoff run` whole on each configuration in `signoff/` (giamix, tia_opamp,
-tia_feedback and mixer). Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
-that everything that failed is on the pending list, and no release is cut while a row stands
-there.
+CI (`.ci/run`) builds everything from source, runs `signoff run` whole on each configuration in
+`signoff/` (giamix, tia_opamp, tia_feedback and mixer), prints `signoff/pending` and runs
+`make test`. `SIGNOFF OPEN` means that everything that failed is on the pending list, and no
+release is cut while a row stands there.
 
-## Pins
+## Pins and operation
 
-| pin | direction | function |
-| --- | --- | --- |
-| we | analog | working electrode, TIA input, held at vcm |
-| vcm, vrefp, vrefn | reference | 0.9 V, 1.3 V and 0.5 V from the board |
-| clk | input | modulator clock, 10.24 MHz |
-| lo | input | mixer clock at f_H + f_HD, or a static level during the self-test |
-| pd | input | power-down, high cuts every bias path and opens every mixer gate |
-| test_en, test_pol | input | self-test current on, and its polarity (1 drives +5 uA into WE) |
-| dout | output | bitstream, 1 for current into WE, own buffer for up to 5 pF |
-| vdd_tia, vdd_int1, vdd_int2, vdd_cmp, vdd_dig, vss | supply | 1.62 V to 1.98 V, one pin a block group |
-
-## Operation
-
-In normal operation lo runs and the mixer commutates the currents of the two Rmix resistors
-(Rmix = 5 Rin, from vt and from vcm) between the first integrator's virtual grounds, so the f_H
-path has 0.2 of the direct gain before the 2/pi of the square-wave LO. Full scale is +-10 uA at
-0.65 of the DAC range at tt. The DAC driver takes its inputs from matched buffers on the latch
-outputs, and dout has a buffer of its own, so the pin load does not reach the NRZ edges.
-
-The self-test switches an 80 kOhm res_high_po current of +-5 uA into WE. The sequencer waits
-128 clocks after rst_n rises (rst_n must be low while pd is high), then counts ones for 128 clocks
-with each polarity after a 16-clock gap. During the self-test lo must be held static, because the
-mixer follows it: lo high predicts a count difference of 49.9 and lo low 33.3 from the drawn
-resistors. Running both checks every mixer gate.
-
-In power-down the bias reference, its start-up and every mirror are off, clk and the mixer drives
-are held inside the IP with every mixer gate open, the test switches are open and the reference
-inverters are in high impedance.
+`doc/datasheet.md` gives the pins, the operating conditions, the modes, the self-test and wake
+timing and the planner's rules, with the electrical characteristics over the corners.
 
 ## Testbenches
 
-Each sign-off bench is a plain ngspice deck in `benches/`. The whole-chip benches include the top
+Most sign-off benches are plain ngspice decks in `benches/`; the command benches are Python
+modules in `giamix/` that run their own decks through signoff's header and netlist. The whole-chip benches include the top
 level, the board supplies and references through their source resistance, and a 10.24 MHz clock
 through 50 ohm.
 
@@ -207,7 +203,12 @@ through 50 ohm.
 | full_scale | whole chip at +10 and -10 uA DC on the 22 kOhm sample, lo running: WE kick and WE shift |
 | dc_mismatch | 30 samples a corner: Rtest to Rf ratio, resistor pair mismatch, op-amp and comparator offsets |
 | impedance | DC and two square waves on a 22 kOhm sample, 256 lead-in and 2048 measured clocks, lock-in post step |
-| selftest | whole chip with the sequencer RTL in d_cosim, lo high, lo low, lo running |
+| selftest | command: the block characterisation and the model's self-test, then the whole chip with the sequencer RTL in d_cosim, lo high, lo low, lo running |
+| model | command: the block characterisation of its corner, then the model's SNDR run and its square and sine runs of the specification's plan |
+| selftest_mismatch | command, 30 samples a corner: the DC mismatch deck of its own sample, the characterisation, then the model's self-test with those draws |
+| sequencer | command: Verilator testbench of the sequencer around the model, 22 cases |
+| sequencer_reset | command: Icarus test of the sequencer that counts unknown outputs during and after reset |
+| sequencer_flow | command: the sequencer through the stock OpenROAD flow on sky130hd, then timing at the slow and fast Liberty with a 5 % derate |
 
 The impedance plan puts f_L = 40 kHz and f_HD = 10 kHz on bins 8 and 2 of the 2048-clock record,
 with lo at 300.17 kHz (f_H = 290.17 kHz), off their 5 kHz grid. Every product of odd harmonics to
@@ -221,9 +222,11 @@ stuck in a large limit cycle in simulation* gives the case.
 
 ## Documents
 
+- `doc/datasheet.md` is the datasheet: pins, conditions, modes, characteristics over the corners and plots.
+- `doc/model.rst` describes the real-number model, its parameters at each corner, its benches and its runs outside CI.
 - `doc/design_review.rst` is the review table of the plan and of the first landing, with the test or run for each case.
 - `doc/integrators.rst` describes the loop filter and its scaling.
 - `doc/crossings.rst` records each block's shortest bench at the crossings of the specification's ranges.
-- `doc/long_runs.rst` records the overload and tone runs outside CI.
+- `doc/long_runs.rst` records the transistor overload and tone runs outside CI.
 - `doc/failures/` holds one short note for each design failure met so far.
 - `signoff/pending` lists every unmet row and every part not built yet.
