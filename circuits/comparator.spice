@@ -40,22 +40,13 @@ xrs2 lat_b clk vdd_dig vdd_dig sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.2
 xrs3 dp clk vdd_dig vdd_dig sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inner node reset, both sides every cycle
 xrs4 dn clk vdd_dig vdd_dig sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inner node reset, both sides every cycle
 
-* LATCH OUTPUT GATES
-* Each latch output reaches the SR latch through a NOR with the inverted clock, so both set
-* inputs are held low while the latch resets. As the low output is pulled up at reset, the
-* cross-coupled nfet of the other side joins the high output to its still-low inner node and
-* can pull it down for a moment (0.15 V in a mismatch sample with 0.1 V of input). Through a
-* plain inverter that dip flips the SR latch half a period early.
-xckp clkb clk vdd_dig vdd_dig sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ clkb falls within a gate delay of clk, ahead of any decision
-xckn clkb clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clock inverter pull-down
-xga_p1 ga lat_a vdd_dig vdd_dig sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NOR series pfet, twice the old inverter's width for the same rise
-xga_p2 set_a clkb ga vdd_dig sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NOR series pfet on the clock side
-xga_n1 set_a lat_a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NOR pull-down, as the old inverter
-xga_n2 set_a clkb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds set_a low while clk is low
-xgb_p1 gb lat_b vdd_dig vdd_dig sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to the lat_a gate
-xgb_p2 set_b clkb gb vdd_dig sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to the lat_a gate
-xgb_n1 set_b lat_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to the lat_a gate
-xgb_n2 set_b clkb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to the lat_a gate
+* LATCH OUTPUT INVERTERS
+* Each latch output sees one inverter gate, low at every decision whatever the
+* stored bit, so the SR latch state never loads one side more than the other.
+xia_p set_a lat_a vdd_dig vdd_dig sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small equal loads on both latch outputs
+xia_n set_a lat_a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small equal loads on both latch outputs
+xib_p set_b lat_b vdd_dig vdd_dig sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to the lat_a inverter
+xib_n set_b lat_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to the lat_a inverter
 
 * SR LATCH
 xsa1p sa set_b vdd_dig vdd_dig sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ NOR2 series pfet, set_b high clears q

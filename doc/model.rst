@@ -42,7 +42,9 @@ Parameters
 command bench, so the drawn tia_opamp, tia_feedback and mixer enter as extracted from their GDS
 and the other blocks as schematics. It keeps one ngspice process open for each fixture and
 steps it through its analyses (six processes, about 45 s of one core at a corner). The values
-below come from ``signoff sim signoff/giamix.toml model`` at each corner on this machine.
+below come from ``signoff sim signoff/giamix.toml model`` at each corner on this machine, with
+the comparator as it stands (the runs of the comparator with NOR2 gates, since taken out, read
+the same to within 80 ps of delay).
 
 .. list-table::
    :header-rows: 1
@@ -104,19 +106,19 @@ below come from ``signoff sim signoff/giamix.toml model`` at each corner on this
      - 2752, 40.3 MHz, 1.46 V
    * - comparator hysteresis
      - bisection on decisions after a large 1 and after a large 0
-     - -0.14 mV
-     - -0.07 mV
-     - -0.36 mV
+     - below 2 uV
+     - below 2 uV
+     - below 2 uV
    * - clk to DAC rising, falling, 100 mV
-     - clock buffer, comparator and DAC driver, each test after a large input of the other sign
-     - 1.315, 1.177 ns
-     - 1.983, 1.840 ns
-     - 0.987, 0.866 ns
+     - clock buffer, comparator and DAC driver, inputs alternating in sign, each level as a 1 and a 0
+     - 1.236, 1.097 ns
+     - 1.854, 1.711 ns
+     - 0.926, 0.807 ns
    * - the same, 0.1 mV
      - the same
-     - 1.438, 1.299 ns
-     - 2.329, 2.167 ns
-     - 1.063, 0.945 ns
+     - 1.351, 1.208 ns
+     - 2.186, 2.037 ns
+     - 1.003, 0.885 ns
    * - reference inverter resistance
      - settled DAC levels on 13 kOhm
      - 28 Ohm
@@ -165,13 +167,14 @@ window's sidelobes would fill the 2 kHz band. The main lobes of the planner's pr
 1601st order are left out of the noise, so distortion near f_HD is not counted as noise.
 
 The latch takes longer to decide a small input, so the DAC edges move with the comparator input
-by 0.12 ns at tt and 0.35 ns at ss_cold. The model takes that from the table, and it costs the
+by 0.12 ns at tt and 0.33 ns at ss_cold. The model takes that from the table, and it costs the
 SNDR up to 5 dB at ss_cold (failure note *DAC edges follow the latch's decision time*).
 
 The planted fault ``tests/faults/rdac2_wrong_side.patch`` wires the n-side Rdac2 to dacp. The
 block characterisation then reads the DAC2 conductances as they are wired, and the model bench
-reads 27 to 31 dB of SNDR at every corner, against the 78 dB of the row. z_magnitude alone would
-not catch it everywhere: it read -1.61 % at tt and 0.97 % at ss_cold under the fault.
+reads 27 to 31 dB of SNDR at every corner. The sndr row is unmet on the clean design, so the
+fault is aimed at z_magnitude, which reads -1.61 % at tt, 0.97 % at ss_cold and -3.46 % at
+ff_hot under the fault: it escapes that row at ss_cold, which the pending list records.
 
 Tests
 -----
@@ -193,7 +196,11 @@ Runs outside CI
 
 ``python3 tools/model_runs.py PARAMS --out DIR`` runs these with the parameter file that a model
 bench run leaves in its run folder (``model.params``). The figures below are from the parameter
-files of the ``signoff sim`` runs of the table above, one corner each.
+files of ``signoff sim`` runs of the model bench with the comparator's NOR2 gates, which were
+taken out after the CI run (failure note *Comparator loses its decision at the falling clock
+edge*). They move the delays by 80 ps and add 0.14 to 0.36 mV of hysteresis, so the SNDR figures
+differ from the comparator as it stands by up to about 1 dB (the model bench gives 77.7, 76.2
+and 77.3 dB with it).
 
 .. list-table::
    :header-rows: 1
@@ -236,8 +243,7 @@ We read these as follows.
   and 6.2 dB more at ff_hot, so the transistors have a loss mechanism that the model lacks. The
   comparison found one mechanism, the latch's input-dependent decision time, which the model now
   carries and which costs up to 5 dB at ss_cold, but at tt and ff_hot its spread is small and it
-  explains under 1 dB there. The tone runs predate the NOR2 gates of the comparator and were not
-  repeated. The gap stays in the pending list as tone_agreement.
+  explains under 1 dB there. The tone runs were made with the comparator as it stands. The gap stays in the pending list as tone_agreement.
 - Rounding the edges to the step moves the SNDR by about 1 dB at tt and ff_hot. At ss_cold it
   hides the DAC timing spread and reads 3 dB high, which is why the edges are taken exactly.
 - The lo phase moves the running self-test by two counts at most.

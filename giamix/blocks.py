@@ -896,17 +896,19 @@ def decision_sequence(after_one, after_zero):
 
 
 def delay_sequence(after_one, after_zero):
-    """Inputs and expected bits a clock for the delay run.
+    """Inputs, expected bits and the (rise, fall) clock of each level for the delay run.
 
-    Each level is tried as a 1 after a large 0 and as a 0 after a large 1, the same history as
-    the threshold search had. A small decision can leave the latch a fraction of a millivolt of
-    memory, so a test after another small test may not decide as its threshold says.
+    After a large 0, each level is tried as a 1 and then as a 0, so every clock has an edge. A
+    large input of the other sign before each test would match the threshold search better, but
+    the plain-inverter latch can lose a large decision at the falling edge (failure note), which
+    would stop the run.
     """
-    values, bits = [-PRESET_V], [False]
+    values, bits, tests = [-PRESET_V], [False], []
     for level in DELAY_LEVELS:
-        values += [after_zero + level, PRESET_V, after_one - level, -PRESET_V]
-        bits += [True, True, False, False]
-    return values[:-1], bits[:-1]
+        tests.append((len(values), len(values) + 1))
+        values += [after_zero + level, after_one - level]
+        bits += [True, False]
+    return values, bits, tests
 
 
 DECK_CLOCKS = len(delay_sequence(0, 0)[0]) + 1     # the delay run is the longest in the session
@@ -1164,7 +1166,7 @@ def comparator_figures(session, folder, vdd):
 
 
 def delay_figures(session, folder, vdd, after_one, after_zero):
-    values, bits = delay_sequence(after_one, after_zero)
+    values, bits, tests = delay_sequence(after_one, after_zero)
     edges = clock_edges(len(values) + 1)
     stop = edges[-1] - 2e-9
     path = os.path.join(folder, "delays.txt")
@@ -1199,11 +1201,10 @@ def delay_figures(session, folder, vdd, after_one, after_zero):
         stop = pin + CLOCK_PERIOD / 2
         delays[index] = (first_crossing(t, table["v(dac1p)"], middle, one, pin, stop) - pin,
                          first_crossing(t, table["v(dac1n)"], middle, not one, pin, stop) - pin)
-    for number, level in enumerate(DELAY_LEVELS):
-        rise, fall = 4 * number + 1, 4 * number + 3
+    for (rise, fall), level in zip(tests, DELAY_LEVELS):
         params[f"dac_rise_delay_{level_name(level)}_s"] = delays[rise][0]
         params[f"dac_fall_delay_{level_name(level)}_s"] = delays[fall][0]
-    rise, fall = 4 * len(DELAY_LEVELS) - 3, 4 * len(DELAY_LEVELS) - 1
+    rise, fall = tests[-1]
     params["dac_rise_delay_s"] = delays[rise][0]
     params["dac_fall_delay_s"] = delays[fall][0]
     params["dac_rise_delay_n_s"] = delays[fall][1]

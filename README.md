@@ -66,9 +66,9 @@ The CI run leaves its own record in `build/signoff/giamix/report.json`.
 | function_typical | within 2 % | 0.59 % | tt only | impedance, extracted core |
 | function | within 2 % | 1.62 % (0.74 % at tt, 1.21 % at ff_hot) | ss_cold | impedance, extracted core |
 
-| selftest_count_mismatch, 30 samples a corner | within 5 counts | -0.92 to +0.72 counts over 20 samples; ff_hot sample 11 stops (pending) | every corner | selftest_mismatch, model with DC-deck draws |
-| model_agreement | within 4 counts | -1 count | ss_cold | selftest, model against extracted core |
-| sndr | at least 78 dB | 75.8 dB (77.6 at tt, 76.8 at ff_hot; pending) | ss_cold | model bench, TIA noise from .noise |
+| selftest_count_mismatch, 30 samples a corner | within 5 counts | -1.92 to +1.08 counts over 77 of 90 samples; 13 stop in the characterisation (pending) | every corner | selftest_mismatch, model with DC-deck draws, CI run with NOR2 gates |
+| model_agreement | within 4 counts | -1 to +1 count | every corner | selftest, model against extracted core, CI run with NOR2 gates |
+| sndr | at least 78 dB | 76.2 dB (77.7 at tt, 77.3 at ff_hot; pending) | ss_cold | model bench, TIA noise from .noise |
 | z_magnitude | within 1 % | 0.073 % | ss_cold | model bench |
 | z_phase | within 1 deg | 0.023 deg | ss_cold | model bench |
 | snr_fhd (stretch) | at least 55 dB | 51.2 dB (55.3 at tt) | ss_cold | model bench |
@@ -78,12 +78,13 @@ The CI run leaves its own record in `build/signoff/giamix/report.json`.
 | logic setup slack, slow / fast | at least 0 ns | 64.1 / 74.0 ns | | sequencer_flow, 5 % derate |
 | logic hold slack, slow / fast | at least 0 ns | 0.124 / 0.073 ns | | sequencer_flow, 5 % derate |
 
-The transistor rows come from runs made before the comparator's set inputs were gated by the
-clock (failure note *Comparator loses its decision at the falling clock edge*); the model and
-logic rows and the self-test's model difference from `signoff sim` runs after it. The CI run's
-report holds the figures of the current netlists. `signoff/pending` lists what is not met: the
-SNDR row, the mismatch self-test's ff_hot sample, the model's disagreement with the transistor
-tone runs and the int_loop crossing.
+The transistor rows come from `signoff sim` runs of the circuits as they stand. The mismatch
+self-test and the model difference come from a CI run of a version whose comparator had NOR2
+gates on its set inputs, taken out after that run because they moved the function row to
+2.04 % at ss_cold (failure note *Comparator loses its decision at the falling clock edge*).
+The CI run's report holds the figures of the current netlists. `signoff/pending` lists what is
+not met: the SNDR row, the mismatch self-test's samples that stop, the model's disagreement
+with the transistor tone runs, the Rdac2 fault's escape at ss_cold and the int_loop crossing.
 
 The impedance run at tt read a DC current of 2.006 uA (2.0 uA applied), |Z(f_L)| = 21968 ohm
 and |Z(f_H)| = 22129 ohm on the 22 kOhm sample, with the plan of the Testbenches section. At
