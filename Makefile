@@ -87,7 +87,7 @@ datasheet-plots: build
 		--label "model: tools/model_runs.py with the parameters of each corner's model bench, TIA noise from .noise, seed 1"
 	$(PYTHON) tools/plot_datasheet.py z_error build/model_runs --out doc/figures/z_error.png \
 		--label "model: tools/model_runs.py, resistive samples, 10 mV squares (2 uA peak below 5 kOhm), gains of the same parameters, seed 1"
-	$(PYTHON) tools/plot_datasheet.py selftest_spread $(RUN)/values.csv --out doc/figures/selftest_mismatch.png \
+	$(PYTHON) tools/plot_datasheet.py selftest_spread $(RUN)/selftest_mismatch --out doc/figures/selftest_mismatch.png \
 		--label "model: selftest_mismatch bench of a whole signoff run, 30 samples a corner, lo high and lo low"
 	$(PYTHON) tools/plot_datasheet.py tia_loop $(RUN)/tia_loop/tt_rs_1000 $(RUN)/tia_loop/ss_cold_rs_1000 \
 		$(RUN)/tia_loop/ff_hot_rs_1000 --out doc/figures/tia_loop.png \

@@ -59,8 +59,8 @@ First review
      - high
      - First-integrator network halved, edges at exact times in the model,
        tone on an odd bin, budget at ff_hot.
-     - model bench at every corner, row sndr: 77.7 dB at tt, 76.2 dB at
-       ss_cold and 77.3 dB at ff_hot against 78 dB, so the row stands in the
+     - model bench at every corner, row sndr: 77.7 dB at tt, 74.9 dB at
+       ss_cold and 77.3 dB at ff_hot (CI run) against 78 dB, so the row stands in the
        pending list. The model's own comparison of exact and rounded edges is
        in *Real-number model*, Runs outside CI.
    * - 10 uA DC with lo running at ss_cold overloads the second integrator.

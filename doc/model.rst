@@ -199,8 +199,8 @@ bench run leaves in its run folder (``model.params``). The figures below are fro
 files of ``signoff sim`` runs of the model bench with the comparator's NOR2 gates, which were
 taken out after the CI run (failure note *Comparator loses its decision at the falling clock
 edge*). They move the delays by 80 ps and add 0.14 to 0.36 mV of hysteresis, so the SNDR figures
-differ from the comparator as it stands by up to about 1 dB (the model bench gives 77.7, 76.2
-and 77.3 dB with it).
+differ from the comparator as it stands by up to about 1 dB (the model bench of the CI run gives
+77.7, 74.9 and 77.3 dB with it).
 
 .. list-table::
    :header-rows: 1

@@ -57,25 +57,31 @@ def z_error(runs, label, out):
     finish(figure, axis, label, out)
 
 
-def selftest_spread(values_csv, label, out):
-    counts = {}
-    with open(values_csv) as handle:
-        for row in csv.DictReader(handle):
-            if row["row"] == "selftest_count_mismatch":
-                corner = row["where"].split()[0]
-                counts.setdefault(corner, []).append(float(row["value"]))
+def selftest_spread(bench_dir, label, out):
+    """Count errors that each sample of the selftest_mismatch bench printed, by corner."""
+    counts, stopped = {}, {}
+    for log in sorted(pathlib.Path(bench_dir).glob("*_sample_*/command.log")):
+        corner = log.parent.name.split("_sample_")[0]
+        values = [float(line.split("=")[1]) for line in log.read_text().splitlines()
+                  if line.startswith("count_error =")]
+        if values:
+            counts.setdefault(corner, []).extend(values)
+        else:
+            stopped[corner] = stopped.get(corner, 0) + 1
     if not counts:
-        raise ValueError(f"{values_csv}: no selftest_count_mismatch values")
+        raise ValueError(f"{bench_dir}: no sample printed a count_error")
     figure, axis = plt.subplots(figsize=(5.5, 3.6))
     bins = np.arange(-5, 5.25, 0.25)
-    for corner, values in sorted(counts.items()):
-        axis.hist(values, bins=bins, alpha=0.6, label=f"{corner} ({len(values)} values)")
+    for corner in CORNERS:
+        if corner in counts:
+            axis.hist(counts[corner], bins=bins, alpha=0.6,
+                      label=f"{corner}: {len(counts[corner])} values, {stopped.get(corner, 0)} samples stopped")
     axis.axvline(-5, color="0.5", linestyle="--", linewidth=0.8)
     axis.axvline(5, color="0.5", linestyle="--", linewidth=0.8)
     axis.set_xlabel("count error against the drawn prediction (counts)")
     axis.set_ylabel("values")
     axis.set_title("Self-test count error over mismatch samples, model")
-    axis.legend()
+    axis.legend(fontsize=7)
     finish(figure, axis, label, out)
 
 
@@ -102,7 +108,7 @@ def tia_loop(run_dirs, label, out):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("plot", choices=("sndr_levels", "z_error", "selftest_spread", "tia_loop"))
-    parser.add_argument("inputs", nargs="+", help="model run folder, values.csv or tia_loop run folders")
+    parser.add_argument("inputs", nargs="+", help="model run folder, selftest_mismatch bench folder or tia_loop run folders")
     parser.add_argument("--label", required=True, help="the run that made the data, printed on the plot")
     parser.add_argument("--out", required=True)
     args = parser.parse_args()

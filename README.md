@@ -66,9 +66,9 @@ The CI run leaves its own record in `build/signoff/giamix/report.json`.
 | function_typical | within 2 % | 0.59 % | tt only | impedance, extracted core |
 | function | within 2 % | 1.62 % (0.74 % at tt, 1.21 % at ff_hot) | ss_cold | impedance, extracted core |
 
-| selftest_count_mismatch, 30 samples a corner | within 5 counts | -1.92 to +1.08 counts over 77 of 90 samples; 13 stop in the characterisation (pending) | every corner | selftest_mismatch, model with DC-deck draws, CI run with NOR2 gates |
-| model_agreement | within 4 counts | -1 to +1 count | every corner | selftest, model against extracted core, CI run with NOR2 gates |
-| sndr | at least 78 dB | 76.2 dB (77.7 at tt, 77.3 at ff_hot; pending) | ss_cold | model bench, TIA noise from .noise |
+| selftest_count_mismatch, 30 samples a corner | within 5 counts | -1.28 to +1.72 counts over 66 of 90 samples; 24 stop in the characterisation (pending) | every corner | selftest_mismatch, model with DC-deck draws, CI run |
+| model_agreement | within 4 counts | -2 to +1 counts | tt, ss_cold | selftest, model against extracted core, CI run |
+| sndr | at least 78 dB | 74.9 dB (77.7 at tt, 77.3 at ff_hot; pending) | ss_cold | model bench, TIA noise from .noise |
 | z_magnitude | within 1 % | 0.073 % | ss_cold | model bench |
 | z_phase | within 1 deg | 0.023 deg | ss_cold | model bench |
 | snr_fhd (stretch) | at least 55 dB | 51.2 dB (55.3 at tt) | ss_cold | model bench |
@@ -78,11 +78,12 @@ The CI run leaves its own record in `build/signoff/giamix/report.json`.
 | logic setup slack, slow / fast | at least 0 ns | 64.1 / 74.0 ns | | sequencer_flow, 5 % derate |
 | logic hold slack, slow / fast | at least 0 ns | 0.124 / 0.073 ns | | sequencer_flow, 5 % derate |
 
-The transistor rows come from `signoff sim` runs of the circuits as they stand. The mismatch
-self-test and the model difference come from a CI run of a version whose comparator had NOR2
-gates on its set inputs, taken out after that run because they moved the function row to
-2.04 % at ss_cold (failure note *Comparator loses its decision at the falling clock edge*).
-The CI run's report holds the figures of the current netlists. `signoff/pending` lists what is
+The transistor rows come from `signoff sim` runs of the circuits as they stand; the model
+rows, the mismatch self-test and the model difference from the CI run of this landing on a
+clean clone. A version whose comparator had NOR2 gates on its set inputs was taken out after
+its CI run, because the gates moved the function row to 2.04 % at ss_cold (failure note
+*Comparator loses its decision at the falling clock edge*). The CI run's report holds every
+figure of the current netlists. `signoff/pending` lists what is
 not met: the SNDR row, the mismatch self-test's samples that stop, the model's disagreement
 with the transistor tone runs, the Rdac2 fault's escape at ss_cold and the int_loop crossing.
 

@@ -72,9 +72,9 @@ high.
 ## Electrical characteristics
 
 The transistor figures are from `signoff sim` runs of each bench on this machine with the
-circuits as they stand, except the model difference of the self-test, which is from the CI run
-of a version whose comparator had NOR2 gates on its set inputs (since taken out). The model
-figures are from `signoff sim` runs of the model bench. Min and max are over the three corners, typ is tt. The CI run's
+circuits as they stand, except the SNDR, the model difference and the mismatch self-test, which
+are from the CI run of this landing. The other model figures are from `signoff sim` runs of the
+model bench. Min and max are over the three corners, typ is tt. The CI run's
 report (`build/signoff/giamix/report.json`) holds the figures of the current netlists.
 
 | parameter | conditions | min | typ | max | unit | source |
@@ -93,9 +93,9 @@ report (`build/signoff/giamix/report.json`) holds the figures of the current net
 | \|Z(f_H)\| error, 22 kOhm | nominal gains, bench plan | | 0.59 | | % | impedance, extracted core, tt only |
 | \|Z(f_H)\| / \|Z(f_L)\| error, 22 kOhm | bench plan | -1.62 | 0.74 | 1.62 | % | impedance, extracted core |
 | self-test count error | lo high and lo low, against 49.92 and 33.28 | -1.28 | | 1.08 | counts | selftest, extracted core |
-| model minus transistor self-test counts | lo high and lo low | -1 | | 1 | counts | selftest, model and extracted core, CI run with the NOR2 gates |
-| self-test count error, mismatch samples | DC mismatch draws of each sample | -1.92 | | 1.08 | counts | selftest_mismatch, model, 77 of 90 samples of the CI run with the NOR2 gates; 13 stop (pending list) |
-| SNDR in 40 kHz | -6 dBFS, 10.16 kHz, lo running, TIA noise | 76.2 | 77.7 | | dB | model bench, 76.2 at ss_cold, 77.3 at ff_hot; below the specification's 78 dB |
+| model minus transistor self-test counts | lo high and lo low | -2 | | 1 | counts | selftest, model and extracted core, CI run |
+| self-test count error, mismatch samples | DC mismatch draws of each sample | -1.28 | | 1.72 | counts | selftest_mismatch, model, 66 of 90 samples of the CI run; 24 stop (pending list) |
+| SNDR in 40 kHz | -6 dBFS, 10.16 kHz, lo running, TIA noise | 74.9 | 77.7 | | dB | model bench in the CI run, 74.9 at ss_cold, 77.3 at ff_hot; below the specification's 78 dB |
 | \|Z(f_H)\| square against sine | specification's plan, 22 kOhm, 10 mV | -0.031 | 0.011 | 0.073 | % | model bench |
 | phase of Z(f_H) square against sine | the same | 0.0026 | 0.0086 | 0.023 | deg | model bench |
 | SNR at f_HD in 2 kHz | the same | 51.2 | 55.3 | | dB | model bench, 51.2 at ss_cold, 54.1 at ff_hot |
