@@ -2,7 +2,7 @@ CONFIG := signoff/giamix.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all build model model-params layout impedance test signoff bench dev flow crossings overload tone plots datasheet-plots clean
+.PHONY: all build model model-params layout impedance test signoff bench dev flow crossings overload tone halfstep plots datasheet-plots clean
 
 all: build
 
@@ -74,6 +74,14 @@ overload: build
 tone: build
 	signoff sim benches/dev.toml tone --corner tt --out build/signoff/tone_tt
 	signoff sim benches/dev.toml tone --corner ff_hot --out build/signoff/tone_ff_hot
+
+# Step check at ss_cold: the impedance stimulus as the deck stands and with about half its step
+# through the regeneration and the DAC edges from clock 100, compared clock by clock.
+STEP_RUNS := build/signoff/halfstep/spec/halfstep
+halfstep: build
+	signoff sim benches/timestep.toml halfstep --corner ss_cold --at refine=0,1 --out build/signoff/halfstep
+	$(PYTHON) -m giamix.halfstep $(STEP_RUNS)/ss_cold_refine_0.0/halfstep.txt \
+		$(STEP_RUNS)/ss_cold_refine_1.0/halfstep.txt --first 100 --vdd 1.62
 
 # The datasheet's plots are drawn from the last whole signoff run: the model runs take the
 # parameters that its model bench wrote at each corner.

@@ -10,6 +10,8 @@ xchip we vcm vrefp vrefn clk lo pd test_en test_pol dout
 cdout dout 0 5p
 
 * STIMULUS
+* decisions are checked over the window that the currents are read in
+.param decisions_from=10e-6
 * 2 uA into WE from a 44 mV CE offset, lo running at 260 kHz, test off
 vce ce_src 0 0.944
 vlo lo_src 0 pulse(0 {vdd} 0 2n 2n {1/520e3-2n} {1/260e3})
@@ -21,10 +23,15 @@ rtest test_src test_en 50
 vpol pol_src 0 0
 rpol pol_src test_pol 50
 
+* KLU solves this netlist about a quarter faster than the default sparse solver.
+.option klu
+
 .control
 set num_threads=1
-save vdd_dig clk xchip.dac1p xchip.dac1n vm_tia#branch vm_int1#branch vm_int2#branch vm_cmp#branch vm_dig#branch vvrefp#branch vvrefn#branch vvcm#branch
-tran 2n 20u
+save vdd_dig clk xchip.dac1p xchip.dac1n vm_tia#branch vm_int1#branch vm_int2#branch vm_cmp#branch vm_dig#branch vvrefp#branch vvrefn#branch vvcm#branch dout
+let period = 1/10.24e6
+tran $&period 20u
+wrdata dout.txt dout
 let vdd_value = v(vdd_dig)[0]
 meas tran i_tia avg i(vm_tia) from=10u to=20u
 meas tran i_int1 avg i(vm_int1) from=10u to=20u

@@ -11,6 +11,8 @@ cdout dout 0 0.5p
 * STIMULUS
 * CE sets 10 uA through the 22 kOhm sample in either direction, lo runs at 260 kHz.
 .param ce_offset=0.22
+* decisions are checked over the settled window of each run
+.param decisions_from=10e-6
 vce ce_src 0 {0.9+ce_offset}
 vlo lo_src 0 pulse(0 {vdd} 0 2n 2n {1/520e3-2n} {1/260e3})
 rlo lo_src lo 50
@@ -21,9 +23,13 @@ rtest test_src test_en 50
 vpol pol_src 0 0
 rpol pol_src test_pol 50
 
+* KLU solves this netlist about a quarter faster than the default sparse solver.
+.option klu
+
 .control
 set num_threads=1
-save we vm_we#branch
+save we vm_we#branch dout
+let period = 1/10.24e6
 
 * The window starts 10 us in, after the integrators have left their start-up rails, and
 * holds 4 LO periods.
@@ -31,7 +37,7 @@ foreach sign 1 -1
   let ce_dc = 0.9 + $sign * 0.22
   set ce_dc = "$&ce_dc"
   alter vce dc = $ce_dc
-  tran 1n 25.5u
+  tran $&period 25.5u
   meas tran we_mean avg v(we) from=10u to=25.385u
   meas tran we_max max v(we) from=10u to=25.385u
   meas tran we_min min v(we) from=10u to=25.385u
@@ -47,6 +53,7 @@ foreach sign 1 -1
     let shift = abs(we_mean - $we_first) * 1000
     echo "we_shift_mv = $&shift"
   end
+  wrdata dout_{$sign}.txt dout
 end
 .endc
 .end

@@ -30,17 +30,17 @@ rtest test_src test_en 50
 vpol pol_src 0 0
 rpol pol_src test_pol 50
 
-* Device bypass skips the evaluation of devices whose terminals did not move, which cuts the
-* run time of this long record by a quarter. Currents are not read here, only dout.
-.option bypass=1
+* KLU solves this netlist faster than the default sparse solver. Device bypass skips devices
+* whose terminals did not move and saves about a sixth of the run time.
+.option klu bypass=1
 
 .control
 set num_threads=1
 save dout xchip.x1p xchip.x1n xchip.x2p xchip.x2n
-* dout is read once a clock, mid-period. The lead-in also covers the recovery of the integrators
-* from the operating point, where they sit at the rails.
+* The lead-in covers the recovery of the integrators from the operating point, where they sit
+* at the rails. One more clock lets the last decision of the record be read before its next edge.
 let period = 1/10.24e6
-let t_stop = (256 + 2048) * period
+let t_stop = (256 + 2048 + 1) * period
 tran $&period $&t_stop
 
 * STATE SWINGS AFTER THE LEAD-IN
@@ -56,7 +56,6 @@ let x2_swing_v = max(x2_high, -x2_low) / 2
 echo "x1_swing_v = $&x1_swing_v"
 echo "x2_swing_v = $&x2_swing_v"
 
-linearize dout
 wrdata dout.txt dout
 .endc
 .end

@@ -37,8 +37,7 @@ xdac vdd 0 pd vdd 0 vrefp vrefn dac1p dac1n dac2p dac2n dac_driver
 
 * COMPARATOR LOAD
 * The preamp's gate capacitance stands in for the comparator, and its bias diode for the
-* bias receiver. With the whole comparator the operating point fell into the state with the
-* second integrator's outputs at 0 V at ff_hot, which the DC closure below allows.
+* bias receiver.
 cpre2p x2p 0 50f
 cpre2n x2n 0 50f
 xload_cmp ib_cmp ib_cmp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -64,18 +63,44 @@ cwire2p x2p 0 40f
 cwire2n x2n 0 40f
 
 * DC CLOSURE
-* An integrator has no DC feedback, so huge inductors across the capacitors set the operating
-* point. They resonate with C1 near 0.03 Hz and are open at every frequency read here. They also
-* tie the input common mode to the output, which allows a second operating point with every
-* output near 0 V, so the outputs, the virtual grounds and the TIA are preset to 0.9 V.
+* An integrator has no DC feedback, so each is closed at DC by a resistor from each output to the
+* opposite virtual ground, about ten times the network's own resistance at that node. The network
+* then holds the input common mode as in the chip, and near 0.8 V even with the outputs at 0 V,
+* so no operating point with the input pair off exists. The 1e12 H inductors open these paths at
+* every frequency read here.
+lhold1p vg1p hold1p 1e12
+lhold1n vg1n hold1n 1e12
+rhold1p hold1p x1n 40k
+rhold1n hold1n x1p 40k
+lhold2p vg2p hold2p 1e12
+lhold2n vg2n hold2n 1e12
+rhold2p hold2p x2n 500k
+rhold2n hold2n x2p 500k
+
+* DAC RETURN
+* The held DAC drives 0.4 V across each DAC resistor, which the resistive closure would turn into
+* a large output offset. A copy of each DAC resistor from the opposite DAC end returns that current
+* at DC, so the outputs sit at their common mode and carry no DC load, as on average in the chip.
+lreturn1p vg1p return1p 1e12
+lreturn1n vg1n return1n 1e12
+xreturn1p dac1n return1p 0 sky130_fd_pr__res_high_po w=2 l=78.73
+xreturn1n dac1p return1n 0 sky130_fd_pr__res_high_po w=2 l=78.73
+lreturn2p vg2p return2p 1e12
+lreturn2n vg2n return2n 1e12
+xreturn2p dac2n return2p 0 sky130_fd_pr__res_high_po w=1 l=647.11
+xreturn2n dac2p return2n 0 sky130_fd_pr__res_high_po w=1 l=647.11
+
+* START VALUES
+* The operating point is unique without these, but plain Newton fails from the default start on
+* the DAC driver's logic at some corners and on the op-amps' inner nodes at others, and gmin
+* stepping in every analysis tripled the run time. The loop nodes sit at VCM, the DAC logic
+* at its held state.
 .nodeset v(x1p)=0.9 v(x1n)=0.9 v(x2p)=0.9 v(x2n)=0.9 v(vg1p)=0.9 v(vg1n)=0.9 v(vg2p)=0.9 v(vg2n)=0.9
 .nodeset v(vt)=0.9 v(we)=0.9
 .nodeset v(xint1.tail)=0.33 v(xint1.stage1n)={vdd-0.65} v(xint1.stage1p)={vdd-0.65} v(xint1.cmgate)={vdd-0.73}
 .nodeset v(xint2.tail)=0.33 v(xint2.stage1n)={vdd-0.65} v(xint2.stage1p)={vdd-0.65} v(xint2.cmgate)={vdd-0.73}
-lhold1p vg1p x1n 1e12
-lhold1n vg1n x1p 1e12
-lhold2p vg2p x2n 1e12
-lhold2n vg2n x2p 1e12
+.nodeset v(xdac.pdb)={vdd} v(xdac.pg1p)=0 v(xdac.ng1p)=0 v(xdac.pg2p)=0 v(xdac.ng2p)=0
+.nodeset v(xdac.pg1n)={vdd} v(xdac.ng1n)={vdd} v(xdac.pg2n)={vdd} v(xdac.ng2n)={vdd}
 
 .control
 set num_threads=1

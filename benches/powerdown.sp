@@ -12,6 +12,8 @@ cdout dout 0 0.5p
 * Normal operation with 2 uA through the sample until pd rises at 10 us. CE then moves to 0.2 V
 * above VCM while clk and lo keep running at the pins. Currents are read from 30 to 40 us.
 .param tpd=10u
+* decisions are checked while the modulator runs
+.param decisions_to=9.9e-6
 vce ce_src 0 pwl(0 0.944 {tpd} 0.944 {tpd+1u} 1.1)
 vlo lo_src 0 pulse(0 {vdd} 0 2n 2n {1/520e3-2n} {1/260e3})
 rlo lo_src lo 50
@@ -22,10 +24,15 @@ rtest test_src test_en 50
 vpol pol_src 0 0
 rpol pol_src test_pol 50
 
+* KLU solves this netlist about a quarter faster than the default sparse solver.
+.option klu
+
 .control
 set num_threads=1
-save vm_tia#branch vm_int1#branch vm_int2#branch vm_cmp#branch vm_dig#branch vvrefp#branch vvrefn#branch vvcm#branch vm_we#branch
-tran 5n 40u
+save vm_tia#branch vm_int1#branch vm_int2#branch vm_cmp#branch vm_dig#branch vvrefp#branch vvrefn#branch vvcm#branch vm_we#branch dout
+let period = 1/10.24e6
+tran $&period 40u
+wrdata dout.txt dout
 meas tran i_tia avg i(vm_tia) from=30u to=40u
 meas tran i_int1 avg i(vm_int1) from=30u to=40u
 meas tran i_int2 avg i(vm_int2) from=30u to=40u

@@ -19,6 +19,8 @@ cdout dout 0 0.5p
 * past the end of WAKE, so the test begins when WAKE ends.
 .param tclk={1/10.24e6}
 .param trel=1u
+* decisions are checked from the end of WAKE, 128 clocks after rst_n rises
+.param decisions_from=13.5e-6
 vpd pd_src 0 pwl(0 {vdd} {trel} {vdd} {trel+2n} 0)
 rpd pd_src pd 50
 vrst rst_n 0 pwl(0 0 {trel} 0 {trel+2n} {vdd})
@@ -44,19 +46,21 @@ xpol seq_pol test_pol vdd_dig 0 pin_driver
 * COUNT READOUT
 bcount count 0 v=(v(a0)+2*v(a1)+4*v(a2)+8*v(a3)+16*v(a4)+32*v(a5)+64*v(a6)+128*v(a7)-256*v(a8))/{vdd}
 
-* Device bypass skips the evaluation of devices whose terminals did not move, which cuts the
-* run time of this long record by a quarter. Currents are not read here, only dout.
-.option bypass=1
+* KLU solves this netlist faster than the default sparse solver. Device bypass skips devices
+* whose terminals did not move and saves about a sixth of the run time.
+.option klu bypass=1
 
 .control
 set num_threads=1
-save done count
-tran 5n 44u
+save done count dout
+let period = 1/10.24e6
+tran $&period 44u
 
 * The test ends about 42 us after pd is released; the count is read 200 ns after done rises.
 meas tran done_at when v(done)=0.9 rise=1
 let read_at = done_at + 200n
 meas tran count_value find v(count) at=$&read_at
 echo "count = $&count_value"
+wrdata dout.txt dout
 .endc
 .end

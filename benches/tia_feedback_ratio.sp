@@ -1,38 +1,54 @@
-* tia_feedback alone: Rtest against Rf from DC currents, Cf from a small AC run
+* tia_feedback at the self-test's operating point: Rtest through the test switches against Rf
 .include circuits/tia_feedback.spice
+.include circuits/selftest_switch.spice
 
-* DRIVE
-* Both strings sit at a 0.9 V common mode with 50 mV on every unit, so the two strings see the same
-* voltage and body bias per unit. vt is held by a source, so its current is what flows from we to vt.
-vvss vss 0 0
-vvt vt 0 0.9
-vwe we 0 dc 1.0 ac 1
-vtsta tsta 0 1.0
-vtstb tstb 0 0.8
-xdut we vt tsta tstb vss tia_feedback
+* SUPPLIES AND REFERENCES
+vdd vdd 0 {vdd}
+vpd pd 0 0
+vvcm vcm 0 0.9
+vvrefp vrefp 0 1.3
+vvrefn vrefn 0 0.5
+vtest_en test_en 0 {vdd}
+vtest_pol test_pol 0 {vdd}
+
+* NETWORK AND SWITCHES
+xdut we vt tsta tstb 0 tia_feedback
+xswitch vdd 0 pd test_en test_pol we tsta tstb vrefp vrefn vcm selftest_switch
+
+* TIA
+* An ideal amplifier holds we at vcm and drives vt, so the Rf units carry the test current as on chip.
+etia vt 0 vcm we 1e7
 
 .control
 set num_threads=1
-save i(vvt) i(vtstb)
+save v(we) v(vt) v(tsta) v(tstb)
 
-* DC: string currents from the real sources
+* TEST_POL HIGH, +5 UA INTO WE
 op
-let rf = (1.0 - 0.9)/i(vvt)
-let rtest = (1.0 - 0.8)/i(vtstb)
-let ratio = rtest/rf
+let ratio = (1.3 - v(we))/(v(we) - v(vt))
 let ratio_error = 100*(ratio/2 - 1)
-let rf_k = rf/1e3
-let rtest_k = rtest/1e3
-echo "rf_kohm = $&rf_k"
-echo "rtest_kohm = $&rtest_k"
-echo "ratio = $&ratio"
+let resistor_error = 50*(v(tstb) - v(tsta))/(v(we) - v(vt)) - 100
+let far_switch = 1e3*(1.3 - v(tstb))
+let we_switch = 1e3*(v(tsta) - v(we))
+echo "vt_v = $&v(vt)"
+echo "far_switch_mv = $&far_switch"
+echo "we_switch_mv = $&we_switch"
+echo "resistor_error_pct = $&resistor_error"
 echo "ratio_error_pct = $&ratio_error"
 
-* AC: the capacitive part of the current from we into the held vt node is Cf
-ac lin 1 1meg 1meg
-let cf = imag(i(vvt))/(2*pi*1e6)
-let cf_p = cf/1e-12
-echo "cf_pf = $&cf_p"
+* TEST_POL LOW, -5 UA FROM WE
+alter vtest_pol dc = 0
+op
+let ratio = (0.5 - v(we))/(v(we) - v(vt))
+let ratio_error = 100*(ratio/2 - 1)
+let resistor_error = 50*(v(tstb) - v(tsta))/(v(we) - v(vt)) - 100
+let far_switch = 1e3*(v(tstb) - 0.5)
+let we_switch = 1e3*(v(we) - v(tsta))
+echo "vt_v = $&v(vt)"
+echo "far_switch_mv = $&far_switch"
+echo "we_switch_mv = $&we_switch"
+echo "resistor_error_pct = $&resistor_error"
+echo "ratio_error_pct = $&ratio_error"
 .endc
 
 .end

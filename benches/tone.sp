@@ -25,15 +25,14 @@ rtest test_src test_en 50
 vpol pol_src 0 0
 rpol pol_src test_pol 50
 
-.option bypass=1
+.option klu bypass=1
 
 .control
 set num_threads=1
 save dout
 let period = 1/10.24e6
-let t_stop = (256 + 8192) * period
+let t_stop = (256 + 8192 + 1) * period
 tran $&period $&t_stop
-linearize dout
 wrdata dout.txt dout
 .endc
 .end

@@ -10,6 +10,8 @@ cdout dout 0 0.5p
 
 * STIMULUS
 .param trel=1u
+* decisions are checked from the end of the 10 us wake window
+.param decisions_from=11e-6
 vpd pd_src 0 pwl(0 {vdd} {trel} {vdd} {trel+2n} 0)
 rpd pd_src pd 50
 vlo lo_src 0 {vdd}
@@ -19,15 +21,19 @@ rtest test_src test_en 50
 vpol pol_src 0 {vdd}
 rpol pol_src test_pol 50
 
+* KLU solves this netlist about a quarter faster than the default sparse solver.
+.option klu
+
 .control
 set num_threads=1
-save xchip.vt vcm vm_int1#branch vm_int2#branch vm_cmp#branch
-tran 2n 31u
+save xchip.vt vcm vm_int1#branch vm_int2#branch vm_cmp#branch dout
+let period = 1/10.24e6
+tran $&period 31u
+wrdata dout.txt dout
 
 * The TIA is judged on the test signal it carries (vt - vcm), not on its absolute level. Each
 * supply current is the mean of the 32 clock periods that end 10 us after release, against the
 * mean of the last 32 periods, because a single period of a clocked supply cannot resolve 1 %.
-let period = 1/10.24e6
 let t_check_end = 1u + 10u
 let t_check = t_check_end - 32 * period
 let t_final = 31u - 32 * period

@@ -4,7 +4,7 @@ Giamix tone run: -6 dBFS sine through the whole chip for SNDR and harmonics
 .include benches/common/excitation.spice
 
 * PLAN
-* 5 uA on the 22 kOhm sample (0.11 V) on bin 9 of the 8192-clock record (11.25 kHz), with
+* 5 uA on the 22 kOhm sample (0.11 V) on bin 3 of the 2048-clock record (15 kHz), with
 * lo running at 300.17 kHz as in the impedance testbench.
 .param tone_bin=3 lead_in=256 record=2048 band=40000
 .param amplitude=0.11 f_tone={tone_bin*10.24e6/record} f_lo=300170

@@ -35,12 +35,12 @@ xb3n phi_lob lo_done vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 
 * LO PHASE DRIVERS
 xl1p lo_x phi_lo vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ predriver for both lo outputs
 xl1n lo_x phi_lo vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ predriver for both lo outputs
-xl2p lon lo_x vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lon drives two 50 um nfet gates
-xl2n lon lo_x vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lon drives two 50 um nfet gates
+xl2p lon lo_x vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lon drives two 40 um nfet gates
+xl2n lon lo_x vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lon drives two 40 um nfet gates
 xl3p lo_y lo_x vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ predriver for lop
 xl3n lo_y lo_x vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ predriver for lop
-xl4p lop lo_y vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.25 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ lop drives two 100 um pfet gates, edge matched to lon
-xl4n lop lo_y vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ lop drives two 100 um pfet gates, edge matched to lon
+xl4p lop lo_y vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.25 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ lop drives two 80 um pfet gates, edge matched to lon
+xl4n lop lo_y vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ lop drives two 80 um pfet gates, edge matched to lon
 xl5p lo_done lop vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ senses lop so the lob phase waits until both lo drives are off
 xl5n lo_done lop vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ feedback sense inverter
 

@@ -108,16 +108,16 @@ Results
      - 140.6
    * - int_loop, int1 / int2 pm_deg
      - at least 55 deg
-     - 97.5 / 98.2
-     - 95.0 / 96.8
-     - 94.6 / 97.2
-     - no operating point
+     - 96.0 / 98.0
+     - 93.9 / 96.6
+     - 93.8 / 97.1
+     - 96.5 / 98.7
    * - int_loop, int1 / int2 cm_pm_deg
      - at least 45 deg
      - 70.6 / 69.5
      - 68.9 / 67.6
-     - 71.7 / 70.2
-     - no operating point
+     - 71.5 / 70.1
+     - 71.4 / 70.5
    * - dev_comparator, decision_errors
      - 0
      - 0
@@ -152,17 +152,18 @@ Results
 Findings
 --------
 
-- Every block works at every crossing, and every row that its testbench carries is met, with
-  one exception in the testbench rather than the circuit.
+- Every block works at every crossing, and every row that its testbench carries is met.
 - The TIA op-amp's gain is lowest at fast_hot_low: 60.3 dB at -10 uA, where vt reaches 1.30 V on
   1.62 V and the output pfet has the least headroom. It meets the op-amp's 60 dB with 0.3 dB to
   spare, so this is the case to rerun after any change of the output stage. The failure note
   *TIA op-amp gain lost at full scale* gives the design.
-- int_loop at ff_rc_high finds no working operating point: the second integrator falls into the
-  state with every node at 0 V that the testbench's DC closure allows (failure note *Integrator
-  loop testbench falling into a dead operating point*). The integrators themselves start and
-  run at that crossing, as the wake run there shows (int1 and int2 currents within 0.0002 % of
-  final 10 us after release). The phase margin at ff_rc_high is therefore not measured, and
-  the item is listed in ``signoff/pending`` as int_loop_crossing.
+- int_loop at ff_rc_high first found no working operating point, because the testbench's DC
+  closure allowed a state with the second integrator at 0 V. The closure now goes through
+  resistors that leave the input common mode to the network, which removes that state
+  (failure note *Integrator loop testbench falling into a dead operating point*). The int_loop
+  figures above are from the mended testbench, run with ``signoff sim benches/crossings.toml
+  int_loop --corner NAME`` on the schematics. Against the old testbench the first integrator's
+  differential margin is 0.9 to 1.4 deg lower at the other three crossings, because the op-amp
+  outputs no longer carry the held DAC's current, and the other margins moved by at most 0.2 deg.
 - The first run of dev_clock_buffer at every crossing failed on a testbench that still used the
   comparator's old ports. It was mended and rerun; the figures above are from the rerun.

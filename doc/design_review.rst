@@ -216,10 +216,11 @@ signoff row or the run outside CI that now covers it.
        for the ideal loop.
      - high
      - The pin-loaded DAC drive is fixed (separate buffers). The remaining
-       floor is flat in band and not made by the simulator's tolerances; its
-       cause is not found yet.
+       floor is flat in band. The check that cleared the simulator's
+       tolerances judged bins mostly outside the band, so it does not show
+       that; its cause is not found yet.
      - tone runs at tt and ff_hot outside CI (``make tone``): 75.8 and 75.2
-       dB. Listed in the pending list as tone_floor.
+       dB. Listed in the pending list as tone_agreement.
    * - signoff runs benches side by side, so a mismatch self-test that read
        the DC mismatch bench's output could start before that output exists.
      - medium
@@ -233,3 +234,93 @@ signoff row or the run outside CI that now covers it.
      - No change needed: the loop stays stable.
      - overload runs outside CI (``make overload``): x1 at 0.30 V and x2 at
        0.23 V per side, ratio error 0.81 and 1.33 %.
+
+Review of the third landing
+---------------------------
+
+The landing of the model, the logic flow and the datasheet was read from its netlists, decks and
+model, and from a clean clone's CI run on a slower 8-core host. The cases below came out of it.
+The last column says what now covers each case, or that it is still open and where it is listed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 32
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - On a slower host the landed CI ran out of its time limits: the self-test command ran three
+       whole-chip decks at once at 2 to 5 ns steps, wake and full scale stepped at 1 to 2 ns, and
+       the impedance runs started after the 90 mismatch samples.
+     - high
+     - Every whole-chip deck steps up to a clock period. The self-test command runs lo high and
+       then lo low, and lo running is its own bench (selftest_running). The characterisation is
+       seven plain decks, with a short set for the mismatch samples. The locked rows stand
+       longest first, and the project's rows follow in the same order.
+     - The CPU time of each run in the CI run of this landing, and ``.ci/run``'s own wall time
+       (README). Figures of each deck in the note *Time step of the whole-chip testbenches*.
+   * - The check that cleared the simulator's tolerances of the tone floor judged bins 5 to 16 of
+       a 2048-clock record, mostly outside the band.
+     - high
+     - The note *Runs outside CI* (Tone runs) says what that check did not show. The simulator's
+       share is judged clock by clock against half the step instead.
+     - ``make halfstep``. A floor check on in-band bins of 8192-clock records has not been run.
+   * - The clock's breakpoints ended 1.8 ns after the edge while DAC edges at ss_cold come up to
+       2.2 ns after it.
+     - medium
+     - Two more corners, at 2.1 and 2.4 ns. Without corners, 13 of 333 decisions with more than
+       1 mV at the comparator went the wrong way at ss_cold.
+     - ``make halfstep`` prints the wrong decisions and the clock-by-clock differences against a
+       run at half the step. The DAC edges still differ by tens of ps at default tolerances
+       (pending item decision_resolution).
+   * - The StrongARM's reset can flip a stored decision under mismatch, and the testbenches read
+       dout before such a flip reaches it.
+     - high
+     - dout is read just before the next rising edge, and a decision that changes after the
+       falling edge fails the run in every whole-chip testbench. The comparator itself is not
+       changed yet.
+     - ``giamix.dout`` in every whole-chip testbench and in the self-test command. The comparator
+       is still open (pending row selftest_count_mismatch).
+   * - The model's delay table lookup assumed a factor of 3 between entries.
+     - medium
+     - Not changed yet.
+     - open
+   * - tia_feedback's own row was met by construction, and 90 fF of extracted Cf was unexplained.
+     - medium
+     - Two rows: the Rf Cf pole with the extracted Cf, and Rtest against twice Rf at the
+       self-test's own voltages through both test switches. Of the 90 fF, 88.4 fF comes from the
+       kit's MIM device in Magic's extraction and 1.4 fF from the wiring (README, Drawn core).
+     - tia_feedback configuration at three corners.
+   * - The TIA op-amp's input noise is about four times its share of the noise budget.
+     - high
+     - Not changed yet.
+     - open (pending row sndr)
+   * - Single noiseless tone runs cannot rank effects of 1 to 2 dB.
+     - high
+     - Not changed yet.
+     - open (pending item tone_agreement)
+   * - The impedance deck had no cost target of its own.
+     - high
+     - The deck is judged against 0.4 s of CPU a clock at ss_cold with eight runs side by side.
+     - CPU time of the impedance run at ss_cold in the CI run of this landing (README).
+   * - Met on the model alone, the SNDR row would describe a better chip than the one drawn.
+     - high
+     - Not changed yet.
+     - open (pending rows sndr and tone_agreement)
+   * - A retiming stage that launches late lands past the clock's last breakpoint.
+     - medium
+     - Not built yet. The clock's corners now reach 2.4 ns.
+     - open
+   * - A retiming stage on the falling edge adds half a period of loop delay.
+     - medium
+     - Not built yet.
+     - open
+   * - A mismatch sample that characterises only what mismatch moves has nowhere honest to take
+       its other parameters from.
+     - medium
+     - Each sample runs its own DC deck and the short characterisation decks of its corner. On
+       the nominal ss_cold header the short set prints the same values as the full set for
+       every deck but the comparator's and the lo deck's (lo within 0.1 %, delays from 10 mV up
+       within 0.3 %).
+     - selftest_mismatch (16 s of CPU a sample at ss_cold, note *Block characterisation*).

@@ -70,11 +70,16 @@ a 30 MHz op-amp adds no risk.
 Results
 -------
 
-``int_loop`` runs both integrators with their networks, DAC nodes at 1.3 V and 0.5 V through
-50 Ohm, vt and the mixer at 0.9 V, and 80 fF of comparator and wire load on the second. Inductors
-of 1 TH across the capacitors close the integrators at DC. The common-mode loop closes inside
-the op-amp, so its gain is taken from the response to vcm as T = H/(1 - H). The figures below
-come from ``signoff sim`` of ``int_loop`` on the schematic at each corner.
+``int_loop`` runs both integrators with the bias block, the TIA, the mixer and the DAC driver,
+with the comparator's preamp gate capacitance and bias receiver as the second integrator's load.
+Each output is closed at DC to the opposite virtual ground through a resistor of about ten times
+the network's resistance at that node, behind a 1e12 H inductor, and a copy of each DAC resistor
+returns the held DAC current at DC. The network then holds the input common mode near 0.8 V with
+the outputs at any level, so the input pair stays on and the dead state at 0 V is no solution
+(failure note *Integrator loop testbench falling into a dead operating point*). The common-mode
+loop closes inside the op-amp, so its gain is taken from the response to vcm as T = H/(1 - H).
+The figures below come from ``signoff sim`` of ``int_loop`` with ``signoff/giamix.toml``
+(extracted TIA core and mixer, other blocks schematic) at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -84,21 +89,16 @@ come from ``signoff sim`` of ``int_loop`` on the schematic at each corner.
      - ss_cold
      - ff_hot
    * - int1 / int2 phase margin (deg)
-     - 99.8 / 97.6
-     - 108.0 / 106.2
-     - 92.6 / 89.8
+     - 94.6 / 98.3
+     - 97.3 / 99.8
+     - 91.2 / 95.8
    * - int1 / int2 CM phase margin (deg)
-     - 70.7 / 68.5
-     - 75.2 / 73.6
-     - 66.4 / 63.2
-   * - int1 / int2 DC gain (dB)
-     - 72.4 / 70.0
-     - 71.2 / 69.4
-     - 71.9 / 68.4
-   * - unity-gain frequency (MHz)
-     - 31 / 33
-     - 33 / 34
-     - 30 / 32
+     - 69.6 / 68.7
+     - 73.4 / 72.7
+     - 67.2 / 65.7
+
+The DC gain and unity-gain frequency of each op-amp are printed by the block characterisation
+of the model bench (``int1_gain``, ``int1_gbw_hz`` and the same for int2) at each corner.
 
 ``dev_integrator_step`` (schematic, tt) wakes the first integrator from power-down and then toggles its DAC every
 clock period. One op-amp draws 451 uA at tt. The virtual ground jumps by 70 mV at a DAC edge and

@@ -88,10 +88,16 @@ limits it: the in-band floor of both records is flat at about -98 dB a bin from 
 where second-order shaping alone would make it rise by about 40 dB over that span. So an
 unshaped error enters at the first integrator.
 
-We checked whether the simulator made that floor. The same testbench with a 2048-clock record
-(tone on bin 3) was run twice at tt, once as above (device bypass, default tolerances) and once
-with bypass off and reltol = 1e-4. The floor of bins 5 to 16 was -89.0 and -87.2 dB a bin, so
-the tolerances do not make it.
+We tried to check whether the simulator made that floor. The same testbench with a 2048-clock
+record (tone on bin 3) was run twice at tt, once as above (device bypass, default tolerances) and
+once with bypass off and reltol = 1e-4, and the floor of bins 5 to 16 read -89.0 and -87.2 dB a
+bin. That check does not show what it was meant to. A bin of that record is 5 kHz, so bins 5 to
+16 are 25 to 80 kHz, mostly outside the 40 kHz band, and bin 5 lies in the Hann lobe of the tone.
+A single noiseless run also moves by several dB with a 0.1 % change of the tone, so two runs
+cannot rank the tolerances. The simulator's share is now judged clock by clock instead, from the
+DAC edge times and the DAC1 charge of each clock against a run at half the step (note *Time step
+of the whole-chip testbenches*). A floor check on in-band bins only (12 to 32 of an 8192-clock
+record, two start phases) has not been run.
 
 Two of the suspects were then tried with a 4096-clock record (tone on bin 5, 12.5 kHz) at tt,
 each on a copy of the circuits under ``build/`` that was not kept in the project:
@@ -120,4 +126,4 @@ Neither change helped, and the spread of 1 to 2 dB between runs of one circuit i
 changes, so single runs of this length cannot rank small effects. The reference inverters' edge
 speed and the integrators' gain and bandwidth are therefore not what limits the floor. The
 comparator, whose regeneration time and so the DAC edge time depend on the size of its input,
-is the suspect that remains untested. The item stays open in ``signoff/pending`` as tone_floor.
+is the suspect that remains untested. The item stays open in ``signoff/pending`` as tone_agreement.

@@ -38,13 +38,14 @@ inputs once at mid-step, which moves every edge to the nearest step boundary.
 Parameters
 ----------
 
-``giamix/blocks.py`` simulates the blocks through the header and netlist that signoff gives a
-command bench, so the drawn tia_opamp, tia_feedback and mixer enter as extracted from their GDS
-and the other blocks as schematics. It keeps one ngspice process open for each fixture and
-steps it through its analyses (six processes, about 45 s of one core at a corner). The values
-below come from ``signoff sim signoff/giamix.toml model`` at each corner on this machine, with
-the comparator as it stands (the runs of the comparator with NOR2 gates, since taken out, read
-the same to within 80 ps of delay).
+``giamix/blocks.py`` runs the characterisation decks ``benches/char_*.sp`` through the header
+and netlist that signoff gives a command bench, so the drawn tia_opamp, tia_feedback and mixer
+enter as extracted from their GDS and the other blocks as schematics (note *Block
+characterisation*). The values below come from ``signoff sim signoff/giamix.toml model`` at each
+corner on this machine with the earlier characterisation, which kept one ngspice process open a
+fixture and stepped it from Python. The plain decks that replaced it read the same resistors,
+capacitors, switches and gains to 1e-4 or better, the output ranges within 6 mV, the GBW within
+0.2 % and the delays within 16 ps.
 
 .. list-table::
    :header-rows: 1
@@ -55,12 +56,12 @@ the same to within 80 ps of delay).
      - ss_cold
      - ff_hot
    * - TIA gain, GBW
-     - open loop, its input stepped until the output sits at vcm, one AC sweep
+     - closed by an ideal feedback of its output, operating points and one AC sweep
      - 3270, 20.1 MHz
      - 3195, 17.3 MHz
      - 2195, 23.2 MHz
    * - TIA output range
-     - output stepped outward until the gain falls to a tenth
+     - drive ramped rail to rail, ends where the gain falls to a tenth
      - 0.085 to 1.647 V
      - 0.079 to 1.502 V
      - 0.114 to 1.797 V

@@ -49,35 +49,32 @@ def run(deck_path, header, netlist, work_dir, name, timeout_s, params=None):
     return run_many([(name, params)], deck_path, header, netlist, work_dir, timeout_s)[name]
 
 
-def run_many(cases, deck_path, header, netlist, work_dir, timeout_s):
-    """Runs one copy of the deck for each (name, params) case side by side, one thread each.
+def run_many(cases, deck_path, header, netlist, work_dir, timeout_s, own_folders=False):
+    """Runs one copy of the deck for each (name, params) case, one after another, one thread each.
 
-    Returns the printed figures of each case by name. Any failed or timed-out run fails all.
+    signoff counts a command as one job, so the cases never run side by side. With own_folders
+    each case runs in work_dir/name, so files that the deck writes are kept apart. Returns the
+    printed figures of each case by name. A failed or timed-out run raises at once.
     """
     work_dir = pathlib.Path(work_dir)
-    work_dir.mkdir(parents=True, exist_ok=True)
-    running = []
-    for name, params in cases:
-        deck = work_dir / f"{name}.sp"
-        prepare(deck_path, header, netlist, deck, params)
-        log = open(work_dir / f"{name}.log", "w")
-        running.append((name, log, subprocess.Popen(["ngspice", "-b", str(deck)], cwd=work_dir,
-                                                     stdout=log, stderr=subprocess.STDOUT)))
     results = {}
-    failed = []
-    for name, log, process in running:
-        try:
-            code = process.wait(timeout=timeout_s)
-        except subprocess.TimeoutExpired:
-            process.kill()
-            code = None
-        log.close()
-        text = (work_dir / f"{name}.log").read_text()
+    for name, params in cases:
+        folder = work_dir / name if own_folders else work_dir
+        folder.mkdir(parents=True, exist_ok=True)
+        deck = folder / f"{name}.sp"
+        prepare(deck_path, header, netlist, deck, params)
+        log_path = folder / f"{name}.log"
+        with open(log_path, "w") as log:
+            try:
+                code = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=log,
+                                      stderr=subprocess.STDOUT, timeout=timeout_s).returncode
+            except subprocess.TimeoutExpired:
+                code = None
+        text = log_path.read_text()
         if code != 0 or re.search(r"^\s*error", text, re.IGNORECASE | re.MULTILINE):
-            failed.append(name)
+            reason = "timed out" if code is None else "failed"
+            raise RuntimeError(f"ngspice {reason} for {name}, see {log_path}")
         results[name] = figures(text)
-    if failed:
-        raise RuntimeError(f"ngspice failed or timed out for {', '.join(failed)}, see the logs in {work_dir}")
     return results
 
 

@@ -5,13 +5,10 @@ import os
 import re
 import sys
 
-import numpy as np
-
-from giamix import design, lockin, planner
+from giamix import design, dout, lockin, planner
 
 HIGH_ORDER = 1601
 PLAN_KEYS = ("f_low", "f_high", "f_down", "excitation", "sample", "lead_in", "record")
-
 
 def read_params(deck_path, keys):
     """The named values of a deck's .param lines; every key must be there."""
@@ -26,36 +23,9 @@ def read_params(deck_path, keys):
         raise ValueError(f"{deck_path}: no .param for {', '.join(missing)}")
     return values
 
-
 def read_plan(deck_path):
     """The bench's frequency plan from its .param lines."""
     return read_params(deck_path, PLAN_KEYS)
-
-
-def read_dout(path, threshold):
-    """Bits from ngspice wrdata output: one row a clock, time and dout voltage."""
-    if not os.path.exists(path):
-        raise FileNotFoundError(f"{path}: no bitstream written")
-    rows = []
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            fields = line.split()
-            if not fields:
-                continue
-            try:
-                rows.append([float(field) for field in fields])
-            except ValueError:
-                raise ValueError(f"{path}:{number}: not a number row: {line.strip()!r}") from None
-            if len(fields) != 2:
-                raise ValueError(f"{path}:{number}: {len(fields)} columns, 2 expected")
-    if len(rows) < 2:
-        raise ValueError(f"{path}: no bitstream rows")
-    data = np.array(rows)
-    steps = np.diff(data[:, 0])
-    if np.any(steps <= 0) or np.ptp(steps) > 1e-3 * np.mean(steps):
-        raise ValueError(f"{path}: rows are not one a clock")
-    return (data[:, 1] > threshold).astype(np.int8)
-
 
 def measure(bits, plan, clock_hz=design.CLOCK_HZ):
     """DC current and impedances at f_L and f_H, with the nominal gains."""
@@ -71,7 +41,6 @@ def measure(bits, plan, clock_hz=design.CLOCK_HZ):
         "zh_ohm": fundamental / current_high,
     }
 
-
 def main(run_dir):
     plan = read_plan(os.path.join(run_dir, "run.sp"))
     bench = planner.Plan(plan["f_low"], plan["f_high"], plan["f_down"])
@@ -85,13 +54,14 @@ def main(run_dir):
         if abs(plan[name] / bin_hz - round(plan[name] / bin_hz)) > 1e-9:
             raise ValueError(f"{name} = {plan[name]} Hz is not on a bin of {bin_hz} Hz")
     vdd = float(os.environ["SIGNOFF_VDD"])
-    bits = read_dout(os.path.join(run_dir, "dout.txt"), vdd / 2)
+    # The decimator runs over the lead-in, and decisions are checked from the record on.
+    lead_in = int(plan["lead_in"])
+    bits = dout.read_bits(os.path.join(run_dir, "dout.txt"), vdd, check_from=lead_in)
     result = measure(bits, plan)
     result["zh_error_pct"] = (result["zh_ohm"] / plan["sample"] - 1) * 100
     result["ratio_error_pct"] = (result["zh_ohm"] / result["zl_ohm"] - 1) * 100
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
-
 
 if __name__ == "__main__":
     try:

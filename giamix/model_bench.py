@@ -8,7 +8,7 @@ from giamix import blocks, decks, lockin, model
 
 def main():
     header, netlist, work_dir, vdd = decks.signoff_files()
-    values = blocks.characterise(header, netlist, work_dir / "blocks", vdd)
+    values = blocks.characterise(header, netlist, work_dir / "blocks")
     blocks.write_params(work_dir / "blocks.params", values, os.environ.get("SIGNOFF_CORNER"))
     params = model.model_params(values)
     model.write_pairs(work_dir / "model.params", params, "model parameters of this corner")

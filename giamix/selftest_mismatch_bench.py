@@ -18,7 +18,7 @@ def main():
             raise ValueError(f"the DC mismatch deck printed no single {name}")
         draws[name] = printed[name][0]
 
-    nominal = blocks.characterise(header, netlist, work_dir / "blocks", vdd)
+    nominal = blocks.characterise(header, netlist, work_dir / "blocks", depth="short")
     params = model.model_params(nominal, draws)
     model.write_pairs(work_dir / "model.params", params, "model parameters of this sample")
     high = model.selftest(params, work_dir, lo_high=True)

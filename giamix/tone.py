@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from giamix import design, impedance, lockin
+from giamix import design, dout, impedance, lockin
 
 TONE_KEYS = ("tone_bin", "lead_in", "record", "band")
 LOBE = 2    # Hann main lobe, bins either side of a coherent tone
@@ -46,8 +46,8 @@ def figures(levels, tone_bin, band_bins):
 def main(run_dir):
     plan = read_tone_plan(os.path.join(run_dir, "run.sp"))
     vdd = float(os.environ["SIGNOFF_VDD"])
-    bits = impedance.read_dout(os.path.join(run_dir, "dout.txt"), vdd / 2)
     lead_in, record = int(plan["lead_in"]), int(plan["record"])
+    bits = dout.read_bits(os.path.join(run_dir, "dout.txt"), vdd, check_from=lead_in)
     if len(bits) < lead_in + record:
         raise ValueError(f"{len(bits)} clocks written, {lead_in + record} needed")
     levels = lockin.to_levels(bits[lead_in:lead_in + record])

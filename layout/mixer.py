@@ -19,14 +19,22 @@ NFET_GATE_X = 3.15
 PFET_GATE_X = 6.4
 BUS_WIDTH = 0.4
 
-# Buses, bottom up. Supply shields flank each LO bus and part the inputs from the outputs, so
-# that both phases and both signal paths see the same neighbours.
+# Buses, bottom up. Supply shields flank each LO track and part the inputs from the outputs, so
+# that both signal paths see the same neighbours.
 BUSES = [
-    ("vss", -7.8), ("lobn", -6.9), ("vss", -6.0), ("lon", -5.1), ("vss", -4.2),
+    ("vss", -7.8), ("vss", -6.0), ("vss", -4.2),
     ("ina", 4.4), ("inb", 5.3), ("vss", 6.2), ("outp", 7.1), ("outn", 8.0), ("vdd", 8.9),
-    ("vdd", 17.9), ("lop", 18.8), ("vdd", 19.7), ("lobp", 20.6), ("vdd", 21.5),
+    ("vdd", 17.9), ("vdd", 19.7), ("vdd", 21.5),
 ]
 BUS_Y = {name: y for name, y in BUSES if name not in ("vss", "vdd")}
+
+# LO tracks as (inner, outer) for the nfet and pfet gates. Each gate takes its phase from the
+# inner track, so the two phases swap tracks on met2 and a met3 bridge wherever the column's
+# phase changes. Both phases then run half their length on each track with the same risers.
+LO_TRACKS = {"ngate": (-5.1, -6.9), "pgate": (18.8, 20.6)}
+CROSS_X = 8.0       # crossover, right of the column centre, clear of the risers and ring taps
+BRIDGE_HALF = 0.8   # bridge vias either side of the crossover
+SHIELD_GAP = 0.6    # shield cut either side of the crossover
 
 # Columns hold gates 1, 3, 4 and 2, so that each LO phase sits symmetric about the centre.
 GATES = [
@@ -109,6 +117,32 @@ def ring_tap(cell, device, cx, cy, side, bus_ys):
         via1(cell, cx, bus_y)
 
 
+def lo_tracks(cell, gate, columns, crossings, x0, x1):
+    """Inner and outer LO tracks of one gate row, swapped at each crossover."""
+    inner, outer = LO_TRACKS[gate]
+    half = BUS_WIDTH / 2
+    edges = [x0] + crossings + [x1]
+    for index, (left, right) in enumerate(zip(edges, edges[1:])):
+        first, last = index == 0, index == len(edges) - 2
+        inner_left = left if first else left + BRIDGE_HALF - half
+        inner_right = right if last else right + half
+        outer_left = left if first else left - half
+        outer_right = right if last else right - BRIDGE_HALF + half
+        box(cell, "met2", inner_left, inner - half, inner_right, inner + half)
+        box(cell, "met2", outer_left, outer - half, outer_right, outer + half)
+
+    # The inner phase drops to the outer track on met2, the outer one climbs over it on met3.
+    middle = (inner + outer) / 2
+    for xc in crossings:
+        box(cell, "met2", xc - half, min(inner, outer) - half, xc + half, max(inner, outer) + half)
+        left, right = xc - BRIDGE_HALF, xc + BRIDGE_HALF
+        via2(cell, left, outer)
+        via2(cell, right, inner)
+        box(cell, "met3", left - half, min(outer, middle) - half, left + half, max(outer, middle) + half)
+        box(cell, "met3", left - half, middle - half, right + half, middle + half)
+        box(cell, "met3", right - half, min(inner, middle) - half, right + half, max(inner, middle) + half)
+
+
 def draw(work):
     made = make_devices({"nfet": NFET, "pfet": PFET}, work, prefix="mixer_")
     nfet, pfet = pins(made["nfet"]), pins(made["pfet"])
@@ -122,14 +156,14 @@ def draw(work):
         straps(top, pfet, cx, PFET_Y)
 
         # LO gates
+        inner = LO_TRACKS["ngate"][0]
         _, high = gate_strips(top, nfet, cx, 0, NFET_GATE_X)
-        low = min(BUS_Y["lon"], BUS_Y["lobn"]) - 0.2
-        box(top, "met1", cx + NFET_GATE_X - 0.16, low, cx + NFET_GATE_X + 0.16, high)
-        via1(top, cx + NFET_GATE_X, BUS_Y[gate["ngate"]])
+        box(top, "met1", cx + NFET_GATE_X - 0.16, inner - 0.2, cx + NFET_GATE_X + 0.16, high)
+        via1(top, cx + NFET_GATE_X, inner)
+        inner = LO_TRACKS["pgate"][0]
         low, _ = gate_strips(top, pfet, cx, PFET_Y, PFET_GATE_X)
-        high = max(BUS_Y["lop"], BUS_Y["lobp"]) + 0.2
-        box(top, "met1", cx + PFET_GATE_X - 0.16, low, cx + PFET_GATE_X + 0.16, high)
-        via1(top, cx + PFET_GATE_X, BUS_Y[gate["pgate"]])
+        box(top, "met1", cx + PFET_GATE_X - 0.16, low, cx + PFET_GATE_X + 0.16, inner + 0.2)
+        via1(top, cx + PFET_GATE_X, inner)
 
         # Signal risers
         box(top, "met3", cx + IN_X - 0.2, STRAP_Y - 0.2, cx + IN_X + 0.2, PFET_Y + STRAP_Y + 0.2)
@@ -149,11 +183,23 @@ def draw(work):
 
     # Buses and ports
     x0, x1 = columns[0] - PITCH / 2, columns[-1] + PITCH / 2
+    crossings = {gate: [cx + CROSS_X for cx, left, right in zip(columns, GATES, GATES[1:])
+                        if left[gate] != right[gate]] for gate in LO_TRACKS}
+    cuts = {round((inner + outer) / 2, 3): crossings[gate] for gate, (inner, outer) in LO_TRACKS.items()}
     for name, y in BUSES:
-        box(top, "met2", x0, y - BUS_WIDTH / 2, x1, y + BUS_WIDTH / 2)
+        edges = [x0] + [x for xc in cuts.get(y, []) for x in (xc - SHIELD_GAP, xc + SHIELD_GAP)] + [x1]
+        for left, right in zip(edges[::2], edges[1::2]):
+            box(top, "met2", left, y - BUS_WIDTH / 2, right, y + BUS_WIDTH / 2)
+    for gate in LO_TRACKS:
+        lo_tracks(top, gate, columns, crossings[gate], x0, x1)
     labelled = []
     for name, y in BUSES:
         if name not in labelled:
             label(top, name, "met2", ((x0 + x1) / 2 + (-3 if len(labelled) % 2 else 3), y))
             labelled.append(name)
+    for gate, (inner, _) in LO_TRACKS.items():
+        for cx, phases in zip(columns, GATES):
+            if phases[gate] not in labelled:
+                label(top, phases[gate], "met2", (cx, inner))
+                labelled.append(phases[gate])
     return top

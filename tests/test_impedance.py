@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from giamix import design, impedance
+from giamix import design, dout, impedance
 from modulator import bitstream
 
 PLAN = {"f_low": 40e3, "f_high": 290.17e3, "f_down": 10e3, "excitation": 0.01,
@@ -38,25 +38,31 @@ def test_unequal_impedances_in_both_orders(low, high):
 
 
 def write_dout(path, bits, vdd=1.8):
-    period = 1 / design.CLOCK_HZ
-    path.write_text("".join(f" {index * period:.9e}  {bit * vdd:.6e}\n" for index, bit in enumerate(bits)))
+    """Step waveform with each bit settled 2.5 ns after its rising clk edge."""
+    rows = [(0.0, bits[0] * vdd)]
+    for index, bit in enumerate(bits):
+        edge = dout.RISE_START + index * dout.PERIOD + 2.5e-9
+        rows += [(edge, rows[-1][1]), (edge + 0.3e-9, bit * vdd)]
+    rows.append((dout.RISE_START + len(bits) * dout.PERIOD + 1e-9, bits[-1] * vdd))
+    path.write_text("".join(f" {time:.12e}  {volts:.6e}\n" for time, volts in rows))
 
 
 def test_dout_file_round_trip(tmp_path):
     bits = bits_for(22e3, 22e3)
     write_dout(tmp_path / "dout.txt", bits)
-    assert np.array_equal(impedance.read_dout(tmp_path / "dout.txt", 0.9), bits)
+    assert np.array_equal(dout.read_bits(tmp_path / "dout.txt", 1.8), bits)
 
 
 def test_missing_dout_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
-        impedance.read_dout(tmp_path / "dout.txt", 0.9)
+        dout.read_bits(tmp_path / "dout.txt", 1.8)
 
 
+# uneven_dout.txt holds points too far apart to give a settled level at each read.
 @pytest.mark.parametrize("case", ["garbled_dout.txt", "uneven_dout.txt", "three_column_dout.txt", "empty.txt"])
 def test_garbled_dout_fails(case, cases):
     with pytest.raises(ValueError):
-        impedance.read_dout(cases / case, 0.9)
+        dout.read_bits(cases / case, 1.8)
 
 
 def test_plan_is_read_from_the_deck(cases):

@@ -7,7 +7,7 @@ import os
 import matplotlib
 import numpy as np
 
-from giamix import design, impedance, lockin
+from giamix import design, dout, impedance, lockin
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
@@ -22,7 +22,7 @@ def main():
     args = parser.parse_args()
 
     plan = impedance.read_plan(os.path.join(args.run_dir, "run.sp"))
-    bits = impedance.read_dout(os.path.join(args.run_dir, "dout.txt"), args.vdd / 2)
+    bits = dout.read_bits(os.path.join(args.run_dir, "dout.txt"), args.vdd)
     lead_in, record = int(plan["lead_in"]), int(plan["record"])
     levels = lockin.to_levels(bits[lead_in:lead_in + record])
 

@@ -23,9 +23,13 @@ rvrefn vrefn_src vrefn 10
 cvrefn vrefn 0 100n
 
 * CLOCK
-* Rising edges sit half a period after each multiple of T, so dout is sampled mid-period.
-* The extra corners after each rising edge are breakpoints that keep ngspice's steps short while
-* the StrongARM regenerates. With the plain pulse source the step control stepped over the
-* regeneration and flipped about one decision in a hundred, even at default tolerances.
-vclk clk_src 0 pwl(0n 0 48.828125n 0 49.328125n {vdd} 49.478125n {vdd} 49.628125n {vdd} 49.778125n {vdd} 49.928125n {vdd} 50.128125n {vdd} 50.328125n {vdd} 50.628125n {vdd} 97.15625n {vdd} 97.65625n 0) r=0
+* Rising edges sit half a period after each multiple of T, and dout is read just before the next
+* one. The corners after each rising edge are breakpoints that keep the steps short while the
+* StrongARM regenerates and the DAC ends switch, up to 2.4 ns after the edge starts, past the
+* slowest DAC edge at ss_cold. Without them the step control steps over the regeneration and
+* about one decision in thirty goes against a comparator input of a few mV (note Time step of
+* the whole-chip testbenches).
+vclk clk_src 0 pwl(0n 0 48.828125n 0 49.328125n {vdd} 49.478125n {vdd} 49.628125n {vdd}
++ 49.778125n {vdd} 49.928125n {vdd} 50.128125n {vdd} 50.328125n {vdd} 50.628125n {vdd}
++ 50.928125n {vdd} 51.228125n {vdd} 97.15625n {vdd} 97.65625n 0) r=0
 rclk clk_src clk 50

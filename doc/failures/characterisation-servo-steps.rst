@@ -21,6 +21,15 @@ does not settle within its 60 steps, so the scan stops instead of ending the ran
 Fix
 ---
 
-Not made yet. A target that the stepping cannot reach should end the range as a pinned input
-does, and the step count should be set by the resolution asked for rather than fixed. The
-mismatch self-test row stays in the pending list until then.
+The search is gone. Each op-amp deck (benches/char_tia.sp, char_int1.sp, char_int2.sp) closes the
+amplifier with an ideal feedback of its own output and ramps the drive in one transient, 220 even
+points over 10 ms, so the output walks from rail to rail whatever the draw. The incremental gain
+is the derivative of output over input along the ramp, and each end of the range is
+read by a measure where it falls to a tenth of the gain at the centre. Nothing iterates, so no
+sample can run out of steps, and the ramp costs under a second of one core.
+
+A DC sweep of the same loop was tried first. With signoff's ngspice settings (ngbehavior=hsa)
+the int_opamp fell back to dynamic gmin stepping at almost every point, and a sweep cost 5 to
+13 s, so the transient ramp was kept. Its offset is not read off the ramp, because the ramp's
+rate adds about 2 uV at the input. The deck takes it from two operating points and the AC gain
+instead.

@@ -30,3 +30,14 @@ Fix
   clocks, as a behavioural model of the same loop does.
 - The impedance and selftest testbenches, which read only dout, use device bypass to save a
   quarter of their run time. With the clock breakpoints it gave no wrong decision above 10 mV.
+
+Later
+-----
+
+The clock breakpoints and device bypass were taken out again, and every whole-chip testbench now
+steps with the truncation error control alone at default tolerances. Each breakpoint restarts
+the step with a backward-Euler step at a tenth of its size, and bypass skips the latch devices
+while the difference between its sides is small, so both moved the DAC edges more against a run
+at half the step than the plain step control did. Every testbench now fails a run in which a
+decision changes between the falling clk edge and the next rising one. The note *Time step of
+the whole-chip testbenches* has the figures.

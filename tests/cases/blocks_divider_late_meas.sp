@@ -1,0 +1,14 @@
+Divider whose measure lies past the end of the run
+v1 a 0 pwl(0 0 1u 1)
+r1 a b 3k
+r2 b 0 1k
+
+.control
+set num_threads=1
+set numdgt=12
+tran 10n 1u
+meas tran midpoint find v(b) at=0.5u
+meas tran late find v(b) at=2u
+print midpoint late
+.endc
+.end

@@ -110,15 +110,53 @@ from the tt run of the last whole `signoff run`.
 | block | size | DRC | LVS | own row, worst extracted figure |
 | --- | --- | --- | --- | --- |
 | tia_opamp | 149.3 x 60.2 um | 0 errors (KLayout and Magic) | match, 26 devices | open-loop gain over +-10 uA, at least 60 dB: 64.9 dB at ff_hot |
-| tia_feedback | 42.3 x 96.7 um | 0 errors | match, 10 devices | Rtest / (2 Rf) within +-0.2 %: under 1e-10 % |
+| tia_feedback | 42.3 x 96.7 um | 0 errors | match, 10 devices | Rf Cf pole, 1.41 to 2.7 MHz: 1.539 MHz at ss_cold; Rtest / (2 Rf) through the test switches, within +-1 %: +0.64 % at ss_cold |
 | mixer | 54.0 x 29.7 um | 0 errors | match, 8 devices | largest gate on-resistance, at most 300 ohm: 266.9 ohm at ss_cold |
 
-The figures are from `signoff run` of each block's configuration on this machine. The ratio row
-of tia_feedback is met trivially on a capacitance-only extraction, because the units are drawn
-alike and wire resistance is not extracted, so it checks the unit count and sizes of each string.
-Magic's extraction of tia_feedback adds about 90 fF between we and vt on top of the two MIM
-plates, so Cf reads 2.09 pF at tt against the drawn 2.00 pF. We have not found out whether that
-is wiring over the plates or the plate area counted twice.
+The figures are from `signoff run` of each block's configuration on this machine, on the
+extracted layout.
+
+tia_feedback has two rows. The first is the pole of Rf with Cf, taken from the extracted
+network's admittance between we and vt.
+
+| corner | Rf | Cf | pole |
+| --- | --- | --- | --- |
+| tt | 40.01 kOhm | 2.089 pF | 1.904 MHz |
+| ss_cold | 44.24 kOhm | 2.338 pF | 1.539 MHz |
+| ff_hot | 35.52 kOhm | 1.854 pF | 2.417 MHz |
+
+The drawn values give 1.99 MHz. The impedance post step takes its nominal gains from the drawn
+Rf and Cf, so the low limit keeps the pole's share of the |Z(f_H)| / |Z(f_L)| error at 201.457 kHz
+within 0.5 %, a quarter of the function row. Cf also flattens the TIA's noise gain and so sets
+its phase margin. In `signoff sim` runs of the tia_loop deck with a capacitor added across the
+extracted Cf (extracted tia_opamp and tia_feedback, schematic bias and selftest_switch), the
+margin at Rs = 1 kOhm and ss_cold fell to 55 deg at a pole of 2.80 MHz, and the high limit of
+2.7 MHz stays below that. A larger Cf costs less margin (60.4 deg at ff_hot and Rs = 10 kOhm
+with 1 pF added).
+
+The second row is Rtest against twice Rf at the self-test's own voltages, with an ideal
+amplifier holding we at vcm, Rtest fed from vrefp or vrefn through both test switches and vt
+0.2 V from vcm. It reads +0.50 and +0.37 % at tt, +0.64 and +0.62 % at ss_cold and +0.50 and
++0.34 % at ff_hot (test_pol high, then low). The switches give all of it, because the
+res_high_po model shows no voltage dependence at 0.1 V a unit. The count difference moves by
+0.5 count for 1 % of this ratio, and the limit of +-1 %, together with the +-1 % of the mismatch
+row, keeps the ratio error within one count. selftest_switch is not a cell of this
+configuration, and signoff copies the file that the deck includes into the run, so the switches
+are simulated from their schematic (signoff notes their 38 kit devices as outside any layout).
+
+Magic adds 89.8 fF between we and vt to the two MIM plates, so Cf reads 2.09 pF at tt against
+the drawn 2.00 pF. Of this, 88.4 fF comes from the kit's MIM device itself, as Magic's
+extraction of the bare device shows. The kit's extraction rules put the MIM layer on a plane of
+its own above the metals, so it does not shield the top plate's met4 from the bottom plate's
+met3, and the plate area is counted a second time as met4 over met3 (84 aF/um2 over 956 um2,
+plus fringe), on top of the device model that already holds it. The wiring adds the other
+1.4 fF. It is not a drawing fault, and both rows and the tia_loop bench see a Cf about 4 % high.
+
+The mixer's LO lines swap between an inner and an outer track wherever the phase changes along
+the row, with a met2 jog for one phase and a met3 bridge for the other. Every gate then takes
+its phase from the inner track through the same riser, and each phase runs half its length on
+each track between the same shields. The extracted lon and lobn carry 18.60 fF each and lop and
+lobp 33.82 fF each. The on-resistance row did not move, because wire resistance is not extracted.
 
 Each block has its own configuration of kind analog (`signoff/tia_opamp.toml`,
 `signoff/tia_feedback.toml`, `signoff/mixer.toml`) with the three corners. The GDS is built by
@@ -174,6 +212,7 @@ project's tests run with `make test`.
 | `make signoff` | `signoff run signoff/giamix.toml`, every bench at every corner |
 | `make bench BENCH=wake CORNER=ss_cold` | one sign-off bench at one corner |
 | `make crossings`, `make overload`, `make tone` | transistor runs outside CI, recorded in `doc/` |
+| `make halfstep` | the impedance stimulus at ss_cold as the decks step and at about half the step, compared clock by clock |
 | `make datasheet-plots` | the model runs outside CI at every corner and the datasheet's plots |
 | `make dev BENCH=dev_mixer CORNER=tt` | one block testbench of `benches/dev.toml`, outside sign-off |
 
@@ -205,9 +244,10 @@ through 50 ohm.
 | full_scale | whole chip at +10 and -10 uA DC on the 22 kOhm sample, lo running: WE kick and WE shift |
 | dc_mismatch | 30 samples a corner: Rtest to Rf ratio, resistor pair mismatch, op-amp and comparator offsets |
 | impedance | DC and two square waves on a 22 kOhm sample, 256 lead-in and 2048 measured clocks, lock-in post step |
-| selftest | command: the block characterisation and the model's self-test, then the whole chip with the sequencer RTL in d_cosim, lo high, lo low, lo running |
+| selftest | command: the block characterisation and the model's self-test, then the whole chip with the sequencer RTL in d_cosim, lo high and then lo low |
+| selftest_running | command: the whole-chip self-test deck once with lo running |
 | model | command: the block characterisation of its corner, then the model's SNDR run and its square and sine runs of the specification's plan |
-| selftest_mismatch | command, 30 samples a corner: the DC mismatch deck of its own sample, the characterisation, then the model's self-test with those draws |
+| selftest_mismatch | command, 30 samples a corner: the DC mismatch deck of its own sample, the short characterisation decks, then the model's self-test with those draws |
 | sequencer | command: Verilator testbench of the sequencer around the model, 22 cases |
 | sequencer_reset | command: Icarus test of the sequencer that counts unknown outputs during and after reset |
 | sequencer_flow | command: the sequencer through the stock OpenROAD flow on sky130hd, then timing at the slow and fast Liberty with a 5 % derate |
@@ -218,9 +258,12 @@ the 21st lies at least two bins from DC, f_L and f_HD, and every product of harm
 1601st below half the clock at least one bin. The post step checks both and takes the nominal
 gains from the drawn values (Rf, Cf, Rin, Rmix, Rdac1, VREFP - VREFN), never from a simulation.
 
-The testbench clock has extra breakpoints after each rising edge, because ngspice's step control
-otherwise steps over the StrongARM regeneration and flips decisions. The failure note *Modulator
-stuck in a large limit cycle in simulation* gives the case.
+Every whole-chip deck steps with the truncation error control alone, up to one clock period, on
+KLU with device bypass off, and its clock has only the four corners of its edges. dout is written
+at the simulator's own time points and read just before each rising clk edge, where the sequencer
+reads it, and a decision that changes after the falling edge fails the run (`giamix/dout.py`).
+The note *Time step of the whole-chip testbenches* gives the cost of each choice and the
+clock-by-clock comparison against half the step at ss_cold.
 
 ## Documents
 
@@ -230,5 +273,7 @@ stuck in a large limit cycle in simulation* gives the case.
 - `doc/integrators.rst` describes the loop filter and its scaling.
 - `doc/crossings.rst` records each block's shortest bench at the crossings of the specification's ranges.
 - `doc/long_runs.rst` records the transistor overload and tone runs outside CI.
+- `doc/timestep.rst` records the time step of the whole-chip testbenches, its cost and its check.
+- `doc/characterisation.rst` describes the block characterisation decks that the model reads.
 - `doc/failures/` holds one short note for each design failure met so far.
 - `signoff/pending` lists every unmet row and every part not built yet.
