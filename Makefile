@@ -36,8 +36,12 @@ model-params: build
 	cp build/signoff/model_params/spec/model/tt/blocks.params tests/cases/model_tt.params
 
 # LAYOUT
-# The drawn core is rebuilt from its script every time; GDS is never committed.
-layout: build/python.stamp
+# The drawn core is rebuilt from its scripts whenever one of them changes; GDS is never committed.
+GDS := build/gds/tia_opamp.gds build/gds/tia_feedback.gds build/gds/mixer.gds
+
+layout: $(GDS)
+
+$(GDS) &: layout/draw.py layout/devices.py layout/mixer.py layout/tia_feedback.py layout/tia_opamp.py build/python.stamp
 	$(PYTHON) layout/draw.py build/gds
 
 # MAIN JOB

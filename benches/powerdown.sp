@@ -24,8 +24,8 @@ rtest test_src test_en 50
 vpol pol_src 0 0
 rpol pol_src test_pol 50
 
-* KLU solves this netlist about a quarter faster than the default sparse solver.
-.option klu
+* The default sparse solver is kept here. With KLU the electrode current in power-down read
+* 0.56 nA against 7.2 nA with the default solver and with the deck as it was before.
 
 .control
 set num_threads=1

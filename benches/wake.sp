@@ -21,8 +21,8 @@ rtest test_src test_en 50
 vpol pol_src 0 {vdd}
 rpol pol_src test_pol 50
 
-* KLU solves this netlist about a quarter faster than the default sparse solver.
-.option klu
+* The default sparse solver is kept here. KLU failed with a time step too small at the first
+* clock edges, while the chip is still in power-down.
 
 .control
 set num_threads=1

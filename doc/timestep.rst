@@ -7,7 +7,11 @@ source in ``benches/common/supplies.spice`` has corners after each rising edge u
 the edge starts, past the slowest DAC edge at ss_cold (about 2.2 ns for the smallest inputs), and each
 corner is a breakpoint. The impedance, self-test and tone testbenches, which read only dout,
 use device bypass. The wake, active, powerdown and full-scale testbenches read supply currents
-and run without it.
+and run without it. The powerdown and wake testbenches also keep the default sparse solver,
+because KLU failed in power-down: the wake run stopped with a time step too small at the first
+clock edge, and the powerdown run at ff_hot read an electrode current of 0.56 nA against 7.29 nA
+with the default solver (7.22 nA with the deck as it was before). The active and full-scale
+figures on KLU agreed with the earlier ones (1.56 mA, and a WE kick of 2.70 mV against 2.63 mV).
 
 dout is written at the simulator's own time points. ``giamix/dout.py`` reads each decision just
 before the next rising clk edge, where the sequencer reads it, and again where clk falls. A bit

@@ -258,12 +258,14 @@ the 21st lies at least two bins from DC, f_L and f_HD, and every product of harm
 1601st below half the clock at least one bin. The post step checks both and takes the nominal
 gains from the drawn values (Rf, Cf, Rin, Rmix, Rdac1, VREFP - VREFN), never from a simulation.
 
-Every whole-chip deck steps with the truncation error control alone, up to one clock period, on
-KLU with device bypass off, and its clock has only the four corners of its edges. dout is written
-at the simulator's own time points and read just before each rising clk edge, where the sequencer
-reads it, and a decision that changes after the falling edge fails the run (`giamix/dout.py`).
-The note *Time step of the whole-chip testbenches* gives the cost of each choice and the
-clock-by-clock comparison against half the step at ss_cold.
+Every whole-chip deck steps up to one clock period at ngspice's default tolerances. The clock
+has corners up to 2.4 ns after each rising edge, which are breakpoints through the StrongARM's
+regeneration and the DAC edges; without them some decisions with a few mV at the comparator go
+the wrong way. dout is written at the simulator's own time points and read just before each
+rising clk edge, where the sequencer reads it, and a decision that changes after the falling edge
+fails the run (`giamix/dout.py`). The note *Time step of the whole-chip testbenches* gives the
+cost of each choice, the solvers and the clock-by-clock comparison against half the step at
+ss_cold.
 
 ## Documents
 
