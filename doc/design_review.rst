@@ -258,8 +258,9 @@ The last column says what now covers each case, or that it is still open and whe
        then lo low, and lo running is its own bench (selftest_running). The characterisation is
        seven plain decks, with a short set for the mismatch samples. The locked rows stand
        longest first, and the project's rows follow in the same order.
-     - The CPU time of each run in the CI run of this landing, and ``.ci/run``'s own wall time
-       (README). Figures of each deck in the note *Time step of the whole-chip testbenches*.
+     - CI run of this landing: 2287 s in all, impedance runs 23.7 to 25.0 minutes and
+       self-test commands 19.5 to 20.5 minutes, both over their aims (pending item ci_time).
+       Figures of each deck in the note *Time step of the whole-chip testbenches*.
    * - The check that cleared the simulator's tolerances of the tone floor judged bins 5 to 16 of
        a 2048-clock record, mostly outside the band.
      - high
@@ -303,7 +304,8 @@ The last column says what now covers each case, or that it is still open and whe
    * - The impedance deck had no cost target of its own.
      - high
      - The deck is judged against 0.4 s of CPU a clock at ss_cold with eight runs side by side.
-     - CPU time of the impedance run at ss_cold in the CI run of this landing (README).
+     - CI run of this landing: 0.62 to 0.65 s a clock, over the 0.4 s aimed at (pending item
+       ci_time).
    * - Met on the model alone, the SNDR row would describe a better chip than the one drawn.
      - high
      - Not changed yet.
@@ -323,4 +325,5 @@ The last column says what now covers each case, or that it is still open and whe
        the nominal ss_cold header the short set prints the same values as the full set for
        every deck but the comparator's and the lo deck's (lo within 0.1 %, delays from 10 mV up
        within 0.3 %).
-     - selftest_mismatch (16 s of CPU a sample at ss_cold, note *Block characterisation*).
+     - selftest_mismatch (16 s of CPU a sample at ss_cold, note *Block characterisation*). In the
+       CI run 88 of 90 samples gave counts of -1.92 to +1.08; 2 stopped in the comparator deck.

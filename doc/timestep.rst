@@ -160,6 +160,11 @@ decision_resolution, with the figures of the deck as it stands. Both runs of ``m
 got every decision right that had more than 1 mV at the comparator, over the 400 clocks from
 clock 100.
 
+In the CI run of commit c96d9e2, with eight runs side by side, each impedance run took 23.7 to
+25.0 minutes (0.62 to 0.65 s a clock), each self-test command 19.5 to 20.5 minutes and each
+selftest_running run 8.4 to 9.0 minutes, and ``.ci/run`` 2287 s in all. The impedance deck misses
+its 0.4 s a clock and the whole run its 30 minutes (pending item ci_time).
+
 ``make halfstep`` runs ``benches/halfstep.sp`` through ``benches/timestep.toml`` at ss_cold as
 the deck stands and refined from clock 100, and prints the comparison with the wrong decisions
 of each run.

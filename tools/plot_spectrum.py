@@ -22,8 +22,8 @@ def main():
     args = parser.parse_args()
 
     plan = impedance.read_plan(os.path.join(args.run_dir, "run.sp"))
-    bits = dout.read_bits(os.path.join(args.run_dir, "dout.txt"), args.vdd)
     lead_in, record = int(plan["lead_in"]), int(plan["record"])
+    bits = dout.read_bits(os.path.join(args.run_dir, "dout.txt"), args.vdd, check_from=lead_in)
     levels = lockin.to_levels(bits[lead_in:lead_in + record])
 
     # HANN SPECTRUM IN DBFS

@@ -35,73 +35,81 @@ SystemVerilog in `rtl/sequencer.sv`. The lock-in, the planner and the post steps
 
 ## Results
 
-The figures below come from `signoff sim` runs of each sign-off bench at each corner on this
-machine, the same decks and corners that `signoff run signoff/giamix.toml` runs in CI. Every
-bench that includes the top level simulates tia_opamp, tia_feedback and mixer as extracted from
-their GDS (capacitance only) and the other blocks as schematics with junction areas and
-estimated wire loads. Benches that do not include the top level say so in the source column.
-The CI run leaves its own record in `build/signoff/giamix/report.json`.
+The figures below come from the CI run of this landing (`.ci/run` on a clean clone with an empty
+HOME on this 8-core machine, commit c96d9e2), which ran `signoff run` on every configuration.
+Every bench that includes the top level simulates tia_opamp, tia_feedback and mixer as
+extracted from their GDS (capacitance only) and the other blocks as schematics with junction
+areas and estimated wire loads. Benches that do not include the top level say so in the source
+column. The CI run leaves its own record in `build/signoff/giamix/report.json`.
 
 | row | limit | figure | worst corner | source |
 | --- | --- | --- | --- | --- |
+| function_typical | within 2 % | 0.81 % | tt only | impedance, extracted core |
+| function | within 2 % | 1.85 % (1.01 % at tt, 0.36 % at ff_hot) | ss_cold | impedance, extracted core |
+| selftest_count, lo high and lo low | within 5 counts | -0.92 counts | ff_hot | selftest, extracted core |
+| selftest_count_mismatch, 30 samples a corner | within 5 counts | 88 of 90 samples measured; 2 stop in the comparator deck (pending) | every corner | selftest_mismatch, model with DC-deck draws |
+| model_agreement | within 4 counts | -2 to +2 counts | tt, ff_hot | selftest, model against extracted core |
+| sndr | at least 78 dB | 76.3 dB (77.9 at tt, 77.3 at ff_hot; pending) | ss_cold | model bench, TIA noise from .noise |
+| z_magnitude | within 1 % | -0.041 % | ss_cold | model bench |
+| z_phase | within 1 deg | 0.0075 deg | ff_hot | model bench |
+| snr_fhd (stretch) | at least 55 dB | 49.9 dB (56.0 at tt, 54.8 at ff_hot) | ss_cold | model bench |
+| wake_tia | within 1 % | 0.0025 % | ss_cold | wake, extracted core |
+| wake_int1 | within 1 % | 0.0080 % | ff_hot | wake, extracted core |
+| wake_int2 | within 1 % | 0.0033 % | ff_hot | wake, extracted core |
+| wake_latch | within 1 % | -0.020 % | ff_hot | wake, extracted core |
+| tia_phase_margin, rs 1k to 10k, 0 and +-10 uA | at least 55 deg | 67.1 deg | ff_hot | tia_loop, extracted tia_opamp and tia_feedback |
+| int1 / int2 phase margin | at least 55 deg | 91.2 / 95.8 deg | ff_hot | int_loop, extracted TIA core and mixer |
+| int1 / int2 common-mode phase margin | at least 45 deg | 67.2 / 65.7 deg | ff_hot | int_loop, extracted TIA core and mixer |
+| bias_startup, 1 us and 1 ms ramps | within 1 % | 0.0004 % | tt | startup, schematic (bias alone) |
 | active_current | at most 3.0 mA | 1.56 mA | tt only | active, extracted core |
 | powerdown_current | at most 2 uA | 0.19 uA | ff_hot only | powerdown, extracted core |
-| powerdown_electrode_current (own) | at most 100 nA | 7.2 nA | ff_hot only | powerdown, extracted core |
-| wake_tia | within 1 % | 0.0026 % | ss_cold | wake, extracted core |
-| wake_int1 | within 1 % | -0.0021 % | tt | wake, extracted core |
-| wake_int2 | within 1 % | 0.0011 % | ff_hot | wake, extracted core |
-| wake_latch | within 1 % | 0.0088 % | tt | wake, extracted core |
-| wake_latch_spread (own) | at most 0.3 % | 0.23 % | ff_hot | wake, extracted core |
-| selftest_count, lo high and lo low | within 5 counts | -1.28 counts | ss_cold | selftest, extracted core |
-| selftest_count_difference (own) | within 3 counts | 1.36 counts | ff_hot | selftest, extracted core |
-| selftest_running_lo (own) | within 5 counts | -0.6 counts | ss_cold, ff_hot | selftest, extracted core |
-| tia_phase_margin, rs 1k to 10k, 0 and +-10 uA | at least 55 deg | 67.1 deg | ff_hot | tia_loop, extracted tia_opamp and tia_feedback |
-| tia_no_electrode_phase_margin (own) | at least 45 deg | 50.8 deg | ff_hot | tia_loop, extracted tia_opamp and tia_feedback |
-| int1 / int2 phase margin | at least 55 deg | 92.0 / 95.9 deg | ff_hot | int_loop, extracted TIA core and mixer |
-| int1 / int2 common-mode phase margin | at least 45 deg | 67.3 / 65.8 deg | ff_hot | int_loop, extracted TIA core and mixer |
-| bias_startup, 1 us and 1 ms ramps | within 1 % | 0.0004 % | tt | startup, schematic (bias alone) |
-| full_scale_we_kick (own) | at most 10 mV | 2.63 mV | ff_hot | full_scale, extracted core |
-| full_scale_we_shift (own) | at most 1 mV | 0.086 mV | tt | full_scale, extracted core |
-| feedback_ratio_mismatch (own), 30 samples | within 1 % | -0.54 % | every corner | dc_mismatch, extracted tia_feedback |
-| function_typical | within 2 % | 0.59 % | tt only | impedance, extracted core |
-| function | within 2 % | 1.62 % (0.74 % at tt, 1.21 % at ff_hot) | ss_cold | impedance, extracted core |
-
-| selftest_count_mismatch, 30 samples a corner | within 5 counts | -1.28 to +1.72 counts over 66 of 90 samples; 24 stop in the characterisation (pending) | every corner | selftest_mismatch, model with DC-deck draws, CI run |
-| model_agreement | within 4 counts | -2 to +1 counts | tt, ss_cold | selftest, model against extracted core, CI run |
-| sndr | at least 78 dB | 74.9 dB (77.7 at tt, 77.3 at ff_hot; pending) | ss_cold | model bench, TIA noise from .noise |
-| z_magnitude | within 1 % | 0.073 % | ss_cold | model bench |
-| z_phase | within 1 deg | 0.023 deg | ss_cold | model bench |
-| snr_fhd (stretch) | at least 55 dB | 51.2 dB (55.3 at tt) | ss_cold | model bench |
-| logic_bench | 0 failures | 0 of 175 checks | | sequencer, Verilator around the model |
+| logic_bench | 0 failures | 0 | | sequencer, Verilator around the model |
 | logic_reset | 0 unknown outputs | 0 | | sequencer_reset, Icarus |
 | logic_route | 0 violations | 0 | | sequencer_flow, sky130hd |
 | logic setup slack, slow / fast | at least 0 ns | 64.1 / 74.0 ns | | sequencer_flow, 5 % derate |
 | logic hold slack, slow / fast | at least 0 ns | 0.124 / 0.073 ns | | sequencer_flow, 5 % derate |
+| selftest_count_difference (own) | within 3 counts | -0.64 counts | ss_cold, ff_hot | selftest, extracted core |
+| selftest_running_lo (own) | within 5 counts | -0.6 counts | tt, ss_cold | selftest_running, extracted core |
+| full_scale_we_kick (own) | at most 10 mV | 2.70 mV | ff_hot | full_scale, extracted core |
+| full_scale_we_shift (own) | at most 1 mV | 0.086 mV | tt | full_scale, extracted core |
+| wake_latch_spread (own) | at most 0.3 % | 0.24 % | ff_hot | wake, extracted core |
+| feedback_ratio_mismatch (own), 30 samples | within 1 % | -0.54 % | every corner | dc_mismatch, extracted tia_feedback |
+| tia_no_electrode_phase_margin (own) | at least 45 deg | 50.8 deg | ff_hot | tia_loop, extracted tia_opamp and tia_feedback |
+| powerdown_electrode_current (own) | at most 100 nA | 7.3 nA | ff_hot only | powerdown, extracted core |
 
-The transistor rows come from `signoff sim` runs of the circuits as they stand; the model
-rows, the mismatch self-test and the model difference from the CI run of this landing on a
-clean clone. A version whose comparator had NOR2 gates on its set inputs was taken out after
-its CI run, because the gates moved the function row to 2.04 % at ss_cold (failure note
-*Comparator loses its decision at the falling clock edge*). The CI run's report holds every
-figure of the current netlists. `signoff/pending` lists what is
-not met: the SNDR row, the mismatch self-test's samples that stop, the model's disagreement
-with the transistor tone runs, the Rdac2 fault's escape at ss_cold and the int_loop crossing.
+The run ended SIGNOFF OPEN for the front end, with only the sndr and selftest_count_mismatch rows
+failing, both on `signoff/pending`, and SIGNOFF PASS for tia_opamp, tia_feedback and mixer. The
+three planted faults were caught. `signoff/pending` also lists the clock-by-clock resolution of
+the DAC edges, the CI time, the model's disagreement with the transistor tone runs and the Rdac2
+fault's escape at ss_cold.
 
-The impedance run at tt read a DC current of 2.006 uA (2.0 uA applied), |Z(f_L)| = 21968 ohm
-and |Z(f_H)| = 22129 ohm on the 22 kOhm sample, with the plan of the Testbenches section. At
-ss_cold and ff_hot |Z| moves with the sheet resistance of Rf (-8.4 % and +13.7 %), which is why
-the absolute row is judged at tt only, while the ratio of the two impedances stays within
-1.7 %. Over the measured record the first integrator's state stays within 0.22 V per side and
-the second's within 0.08 V at tt. The impedance run took about 10 minutes of one core at tt
-when the machine was lightly loaded, and 20 to 30 minutes with eight runs side by side. CI
-time is therefore judged on the whole `.ci/run`, which prints its wall time on its last line:
-2272 s (38 minutes) for one run on a clean clone on this 8-core machine, every figure of which
-agreed with the table above.
+Against the previous landing, the function row moved from 1.62 to 1.85 % at ss_cold and from
+0.74 to 1.01 % at tt, and function_typical from 0.59 to 0.81 %. The impedance deck now runs on
+KLU with two more clock corners. On the same circuits the previous deck read 1.61 % at ss_cold,
+so |Z(f_H)| carries a few tenths of a percent of simulator spread on a 2048-clock record. Two
+variants without the clock corners read 1.21 % (with device bypass) and 2.65 % (without), and the
+second was shown to get 13 of 333 decisions with more than 1 mV at the comparator wrong (note
+*Time step of the whole-chip testbenches*). The model bench figures moved by up to 1.4 dB with
+the new characterisation decks. The SNDR figure alone moves by 0.7 dB at tt when C1 moves by
+0.01 %, and by 0.25 dB when the same parameters are only rounded to nine digits (note *Block
+characterisation*).
+
+The impedance run at tt read a DC current of 2.006 uA (2.0 uA applied) on the 22 kOhm sample,
+with the plan of the Testbenches section, |Z(f_L)| = 21958 ohm and |Z(f_H)| = 22179 ohm. At
+ss_cold and ff_hot |Z| moves with the sheet resistance of Rf, which is why the absolute row is
+judged at tt only. Over the measured record the first integrator's state stays within 0.20 V per
+side and the second's within 0.08 V at tt.
+
+In that CI run each impedance run took 23.7 to 25.0 minutes (0.62 to 0.65 s a clock with eight
+runs side by side), each self-test command 19.5 to 20.5 minutes, each selftest_running run 8.4
+to 9.0 minutes and each full-scale run 5.6 to 6.3 minutes. `.ci/run` printed a wall time of
+2287 s (38 minutes), over the 30 minutes that CI aims at. The cost of each deck is in the note
+*Time step of the whole-chip testbenches*.
 
 ![Spectrum of the impedance bitstream](doc/figures/impedance_spectrum.png)
 
-The figure is the spectrum of the measured 2048-clock record of that tt run (Hann window,
-extracted core, `signoff sim`), drawn by `tools/plot_spectrum.py`. The f_L and f_HD tones stand
+The figure is the spectrum of the measured 2048-clock record of the tt impedance run of that CI
+run (Hann window, extracted core), drawn by `tools/plot_spectrum.py`. The f_L and f_HD tones stand
 in the grey 40 kHz band and the shaped noise rises above it. `make plots` draws the same figure
 from the tt run of the last whole `signoff run`.
 
@@ -217,8 +225,8 @@ project's tests run with `make test`.
 | `make dev BENCH=dev_mixer CORNER=tt` | one block testbench of `benches/dev.toml`, outside sign-off |
 
 CI (`.ci/run`) builds everything from source, runs `signoff run` whole on each configuration in
-`signoff/` (giamix, tia_opamp, tia_feedback and mixer), prints `signoff/pending` and runs
-`make test`. `SIGNOFF OPEN` means that everything that failed is on the pending list, and no
+`signoff/` (giamix, tia_opamp, tia_feedback and mixer) and `make test` beside them, and prints
+each log, `signoff/pending` and the tests' results. `SIGNOFF OPEN` means that everything that failed is on the pending list, and no
 release is cut while a row stands there.
 
 ## Pins and operation

@@ -71,34 +71,34 @@ high.
 
 ## Electrical characteristics
 
-The transistor figures are from `signoff sim` runs of each bench on this machine with the
-circuits as they stand, except the SNDR, the model difference and the mismatch self-test, which
-are from the CI run of this landing. The other model figures are from `signoff sim` runs of the
-model bench. Min and max are over the three corners, typ is tt. The CI run's
-report (`build/signoff/giamix/report.json`) holds the figures of the current netlists.
+The transistor and model figures are from the CI run of this landing (commit c96d9e2) on this
+machine, except the TIA open-loop gain, which is tia_opamp's own configuration in the same run,
+and the |Z(f_H)| error against |Z|, from the runs outside CI named in its row. Min and max are over
+the three corners, typ is tt. The CI run's report (`build/signoff/giamix/report.json`) holds
+the figures of the current netlists.
 
 | parameter | conditions | min | typ | max | unit | source |
 | --- | --- | --- | --- | --- | --- | --- |
 | supply current | normal mode, clocks running, supply and reference pins | | 1.56 | | mA | active, extracted core, tt only |
 | power-down current | pd high, 1.98 V, 85 C | | | 0.19 | uA | powerdown, extracted core, ff_hot |
-| electrode current in power-down | 22 kOhm sample, CE 0.2 V above vcm | | | 7.2 | nA | powerdown, extracted core, ff_hot |
-| wake, TIA signal error | 10 us after pd falls, test mode | | 0.0026 | | % | wake, extracted core, worst corner |
-| wake, integrator and latch current error | 10 us after pd falls, 32-period means | | | 0.0088 | % | wake, extracted core |
+| electrode current in power-down | 22 kOhm sample, CE 0.2 V above vcm | | | 7.3 | nA | powerdown, extracted core, ff_hot |
+| wake, TIA signal error | 10 us after pd falls, test mode | | 0.0025 | | % | wake, extracted core, worst corner |
+| wake, integrator and latch current error | 10 us after pd falls, 32-period means | | | 0.020 | % | wake, extracted core |
 | TIA phase margin | Randles cell, Rs 1 to 10 kOhm, 0 and +-10 uA | 67.1 | | | deg | tia_loop, extracted TIA |
 | TIA phase margin, no electrode | Rtest only at WE | 50.8 | | | deg | tia_loop, extracted TIA |
 | TIA open-loop gain | over +-10 uA of output | 64.9 | | | dB | tia_opamp, extracted op-amp |
-| integrator phase margins | differential, common mode | 92.0, 65.8 | | | deg | int_loop, extracted core |
-| WE kick at lo edges | +-10 uA DC, 22 kOhm, lo running | | | 2.63 | mV | full_scale, extracted core |
+| integrator phase margins | differential, common mode | 91.2, 65.7 | | | deg | int_loop, extracted core |
+| WE kick at lo edges | +-10 uA DC, 22 kOhm, lo running | | | 2.70 | mV | full_scale, extracted core |
 | WE shift over full scale | +10 against -10 uA | | | 0.086 | mV | full_scale, extracted core |
-| \|Z(f_H)\| error, 22 kOhm | nominal gains, bench plan | | 0.59 | | % | impedance, extracted core, tt only |
-| \|Z(f_H)\| / \|Z(f_L)\| error, 22 kOhm | bench plan | -1.62 | 0.74 | 1.62 | % | impedance, extracted core |
-| self-test count error | lo high and lo low, against 49.92 and 33.28 | -1.28 | | 1.08 | counts | selftest, extracted core |
-| model minus transistor self-test counts | lo high and lo low | -2 | | 1 | counts | selftest, model and extracted core, CI run |
-| self-test count error, mismatch samples | DC mismatch draws of each sample | -1.28 | | 1.72 | counts | selftest_mismatch, model, 66 of 90 samples of the CI run; 24 stop (pending list) |
-| SNDR in 40 kHz | -6 dBFS, 10.16 kHz, lo running, TIA noise | 74.9 | 77.7 | | dB | model bench in the CI run, 74.9 at ss_cold, 77.3 at ff_hot; below the specification's 78 dB |
-| \|Z(f_H)\| square against sine | specification's plan, 22 kOhm, 10 mV | -0.031 | 0.011 | 0.073 | % | model bench |
-| phase of Z(f_H) square against sine | the same | 0.0026 | 0.0086 | 0.023 | deg | model bench |
-| SNR at f_HD in 2 kHz | the same | 51.2 | 55.3 | | dB | model bench, 51.2 at ss_cold, 54.1 at ff_hot |
+| \|Z(f_H)\| error, 22 kOhm | nominal gains, bench plan | | 0.81 | | % | impedance, extracted core, tt only |
+| \|Z(f_H)\| / \|Z(f_L)\| error, 22 kOhm | bench plan | 0.36 | 1.01 | 1.85 | % | impedance, extracted core |
+| self-test count error | lo high and lo low, against 49.92 and 33.28 | -0.92 | | 0.72 | counts | selftest, extracted core |
+| model minus transistor self-test counts | lo high and lo low | -2 | | 2 | counts | selftest, model and extracted core, CI run |
+| self-test count error, mismatch samples | DC mismatch draws of each sample | -1.92 | | 1.08 | counts | selftest_mismatch, model, 88 of 90 samples of the CI run; 2 stop in the comparator deck (pending list) |
+| SNDR in 40 kHz | -6 dBFS, 10.16 kHz, lo running, TIA noise | 76.3 | 77.9 | | dB | model bench in the CI run, 76.3 at ss_cold, 77.3 at ff_hot; below the specification's 78 dB |
+| \|Z(f_H)\| square against sine | specification's plan, 22 kOhm, 10 mV | -0.041 | 0.019 | 0.019 | % | model bench |
+| phase of Z(f_H) square against sine | the same | -0.0018 | -0.0017 | 0.0075 | deg | model bench |
+| SNR at f_HD in 2 kHz | the same | 49.9 | 56.0 | | dB | model bench, 49.9 at ss_cold, 54.8 at ff_hot |
 | \|Z(f_H)\| error against \|Z\| | 1 kOhm, 10 kOhm, 100 kOhm samples | | 13.1, 0.73, 0.38 | 20.0, 1.05, 0.38 | % | model, tools/model_runs.py (figure below) |
 | sequencer | setup slack, slow and fast, 5 % derate | 64.1, 74.0 | | | ns | sequencer_flow, routed sky130hd |
 | sequencer | hold slack, slow and fast, 5 % derate | 0.124, 0.073 | | | ns | sequencer_flow, routed sky130hd |
