@@ -21,12 +21,13 @@ Decks
      - figures
    * - char_tia.sp
      - TIA op-amp with its bias block, feedback network and loads, closed by an ideal feedback of
-       its output. One transient ramps the drive over 10 ms (220 even points), so the output walks
+       its output. One transient ramps the drive over 10 ms (400 even points), so the output walks
        from rail to rail. Two operating points and an AC sweep (200 points a decade) at the centre
        give gain, unity-gain frequency and offset.
      - tia_gain, tia_gbw_hz, tia_offset_v, tia_out_high_v, tia_out_low_v
    * - char_int1.sp, char_int2.sp
      - each integrator op-amp with its own network and the next stage's load, as the TIA deck
+       (500 even points)
      - intN_gain, intN_gbw_hz, intN_offset_v, intN_out_high_v, intN_out_low_v
    * - char_static.sp
      - Operating points of the feedback and integrator networks, of the self-test switch at both
@@ -57,6 +58,11 @@ two ends. The TIA's current noise is the network's noise on the ideal amplifier 
 |Zf|^2, because .noise names the network's resistors by the view (schematic or extracted) and the
 deck cannot sum them by name. Its voltage noise is what is left of the TIA's output noise after
 the sample and the network, weighted by |1 + Zf/Zs|^2, both at 10 kHz.
+
+The closed loop multiplies an input offset by 100 to 200 at the output, so the ramp spans about
+twice the rails. A span of only the rails left one end unreached on 9 of 90 mismatch samples
+(``signoff sim`` of selftest_mismatch at every corner), and in the CI run of commit c96d9e2, with
+the wider span, every sample's op-amp decks measured both ends.
 
 A threshold pass holds a 100 mV input of each sign before the try that follows it, so each try
 decides after a known decision. Both brackets start 60 mV wide and 0.7 mV off centre, so that no

@@ -27,7 +27,7 @@ cvrefn vrefn 0 100n
 * one. The corners after each rising edge are breakpoints that keep the steps short while the
 * StrongARM regenerates and the DAC ends switch, up to 2.4 ns after the edge starts, past the
 * slowest DAC edge at ss_cold. Without them the step control steps over the regeneration and
-* about one decision in thirty goes against a comparator input of a few mV (note Time step of
+* about one decision in 25 goes against a comparator input of a few mV (note Time step of
 * the whole-chip testbenches).
 vclk clk_src 0 pwl(0n 0 48.828125n 0 49.328125n {vdd} 49.478125n {vdd} 49.628125n {vdd}
 + 49.778125n {vdd} 49.928125n {vdd} 50.128125n {vdd} 50.328125n {vdd} 50.628125n {vdd}

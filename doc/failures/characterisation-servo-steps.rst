@@ -22,8 +22,8 @@ Fix
 ---
 
 The search is gone. Each op-amp deck (benches/char_tia.sp, char_int1.sp, char_int2.sp) closes the
-amplifier with an ideal feedback of its own output and ramps the drive in one transient, 220 even
-points over 10 ms, so the output walks from rail to rail whatever the draw. The incremental gain
+amplifier with an ideal feedback of its own output and ramps the drive in one transient, 400 or
+500 even points over 10 ms, so the output walks from rail to rail whatever the draw. The incremental gain
 is the derivative of output over input along the ramp, and each end of the range is
 read by a measure where it falls to a tenth of the gain at the centre. Nothing iterates, so no
 sample can run out of steps, and the ramp costs under a second of one core.
@@ -33,3 +33,8 @@ the int_opamp fell back to dynamic gmin stepping at almost every point, and a sw
 13 s, so the transient ramp was kept. Its offset is not read off the ramp, because the ramp's
 rate adds about 2 uV at the input. The deck takes it from two operating points and the AC gain
 instead.
+
+The first ramp spanned only the rails. The closed loop multiplies a sample's input offset by 100
+to 200 at the output, so on 9 of 90 mismatch samples one end of the range was never reached and
+its measure failed. The ramp now spans about twice the rails, and every sample of the next CI run
+measured both ends.
