@@ -46,6 +46,11 @@ def read_waveform(path):
     return data[:, 0], data[:, 1]
 
 
+def first_clock(start):
+    """Index of the first clock that rises at or after start."""
+    return max(0, int(np.ceil((start - RISE_START) / PERIOD - 1e-9)))
+
+
 def decisions(time, volts, vdd, start=0.0, stop=None):
     """Bit of each clock whose next rising edge lies inside the waveform, and the lost ones.
 
@@ -57,7 +62,7 @@ def decisions(time, volts, vdd, start=0.0, stop=None):
     between the two reads, or sits within RESOLVED of the threshold at either, is lost.
     """
     stop = time[-1] if stop is None else min(stop, time[-1])
-    first = max(0, int(np.ceil((start - RISE_START) / PERIOD - 1e-9)))
+    first = first_clock(start)
     clocks = int(np.floor((stop - RISE_START + READ_BEFORE_RISE) / PERIOD)) - first
     if clocks < 1:
         raise ValueError("the waveform holds no whole clock")
@@ -81,7 +86,7 @@ def read_bits(path, vdd, start=0.0, stop=None, check_from=0):
     bits, lost = decisions(time, volts, vdd, start, stop)
     lost = lost[lost >= check_from]
     if len(lost):
-        first = lost[0] + max(0, int(np.ceil((start - RISE_START) / PERIOD - 1e-9)))
+        first = lost[0] + first_clock(start)
         raise LostDecision(f"{path}: {len(lost)} lost decisions, the first at clock {first} "
                            f"(rising edge at {(RISE_START + first * PERIOD) * 1e6:.4f} us)")
     return bits

@@ -10,6 +10,7 @@ from giamix import design, dout, lockin, planner
 HIGH_ORDER = 1601
 PLAN_KEYS = ("f_low", "f_high", "f_down", "excitation", "sample", "lead_in", "record")
 
+
 def read_params(deck_path, keys):
     """The named values of a deck's .param lines; every key must be there."""
     values = {}
@@ -23,9 +24,11 @@ def read_params(deck_path, keys):
         raise ValueError(f"{deck_path}: no .param for {', '.join(missing)}")
     return values
 
+
 def read_plan(deck_path):
     """The bench's frequency plan from its .param lines."""
     return read_params(deck_path, PLAN_KEYS)
+
 
 def measure(bits, plan, clock_hz=design.CLOCK_HZ):
     """DC current and impedances at f_L and f_H, with the nominal gains."""
@@ -40,6 +43,7 @@ def measure(bits, plan, clock_hz=design.CLOCK_HZ):
         "zl_ohm": fundamental / current_low,
         "zh_ohm": fundamental / current_high,
     }
+
 
 def main(run_dir):
     plan = read_plan(os.path.join(run_dir, "run.sp"))
@@ -62,6 +66,7 @@ def main(run_dir):
     result["ratio_error_pct"] = (result["zh_ohm"] / result["zl_ohm"] - 1) * 100
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
+
 
 if __name__ == "__main__":
     try:
